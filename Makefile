@@ -1,0 +1,46 @@
+CORNER ?= tt
+TEMP ?=
+JOBS ?= 8
+CORNERS := tt ss ff
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build sim mc check test signoff layout pex model seq datasheet clean
+
+all: build
+
+# BUILD
+build: build/seq/.built build/bench_ctl/.built
+
+build/seq/.built: rtl/poira_seq.sv rtl/poira_seq_cosim.sv rtl/build_cosim.sh
+	bash rtl/build_cosim.sh
+	touch $@
+
+build/bench_ctl/.built: bench/bench_ctl.sv bench/build_bench_ctl.sh
+	bash bench/build_bench_ctl.sh
+	touch $@
+
+# DESIGN RUNS
+sim: build
+	@bash scripts/check_args.sh "$(CORNER)" "$(TEMP)"
+	signoff sim signoff/poira.toml channel --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP))
+
+mc: build
+	@bash scripts/check_args.sh "$(CORNER)" ""
+	signoff sim bench/mc.toml offset ripple --corner $(CORNER)
+
+# CI
+check: build test signoff
+
+test:
+	python3 -m pytest -q -p no:cacheprovider tests
+
+signoff:
+	@cat signoff/pending
+	@for config in $(SIGNOFF_CONFIGS); do signoff run -j $(JOBS) $$config || exit 1; done
+
+# NOT BUILT YET
+layout pex model seq datasheet:
+	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 2
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,12 @@
+Poira channel: 100 conversions of alternating 0.3 and 0.7 mV steps
+.include ../spice/cta_cascade.spice
+.include ../spice/poira_column.spice
+.include pixel.spice
+.include bias_source.spice
+.param tclk=40.69n mode_sel=0 t_release=200n t_clk_stop=1
+.include harness.spice
+.csparam tclk={tclk}
+.csparam vdd={vdd}
+
+.include channel_score.spice
+.end

@@ -1,0 +1,409 @@
+Poira input-referred noise: column .noise and sampled kT/C estimated from a transient
+.include ../spice/cta_cascade.spice
+.include ../spice/poira_column.spice
+.include pixel.spice
+.include bias_source.spice
+.param tclk=40.69n mode_sel=0 t_release=200n t_clk_stop=1
+.include harness.spice
+
+* Clock edge that starts conversion 8, the first sync comes 23 edges after t=0
+.param t_last={tclk/2 + 23*tclk + 7*32*tclk}
+.csparam tclk={tclk}
+.csparam t_last={t_last}
+
+* SUPPLY
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vpd pd 0 0
+
+* TEMPERATURE
+btemp kelvin 0 v = temper + 273.15
+
+* CHARGE PROBES
+* Each probe puts a known charge on one node of conversion 8 in a cycle where the node and its
+* neighbours float. Conversion 8 is spoilt by it and is used for nothing else.
+.param q_g1=13f q_g2=3f q_o1=11f q_g3=0.5f q_o2=0.8f q_g4=0.2f q_o3=0.25f q_o4=0.2f
+.param c_g1={t_last+24*tclk+14n} c_g2={t_last+12*tclk+14n} c_o1={t_last+13*tclk+14n}
+.param c_g3={t_last+14*tclk+14n} c_o2={t_last+15*tclk+14n} c_g4={t_last+16*tclk+14n}
+.param c_o3={t_last+17*tclk+14n} c_o4={t_last+20*tclk+14n}
+iprobe_g1 0 xdut.g1p pwl(0 0 {c_g1} 0 {c_g1+1n} {q_g1/4n} {c_g1+4n} {q_g1/4n} {c_g1+5n} 0)
+iprobe_g2 0 xdut.xcascade.g2p pwl(0 0 {c_g2} 0 {c_g2+1n} {q_g2/4n} {c_g2+4n} {q_g2/4n} {c_g2+5n} 0)
+iprobe_o1 0 xdut.xcascade.o1p pwl(0 0 {c_o1} 0 {c_o1+1n} {q_o1/4n} {c_o1+4n} {q_o1/4n} {c_o1+5n} 0)
+iprobe_g3 0 xdut.xcascade.g3p pwl(0 0 {c_g3} 0 {c_g3+1n} {q_g3/4n} {c_g3+4n} {q_g3/4n} {c_g3+5n} 0)
+iprobe_o2 0 xdut.xcascade.o2p pwl(0 0 {c_o2} 0 {c_o2+1n} {q_o2/4n} {c_o2+4n} {q_o2/4n} {c_o2+5n} 0)
+iprobe_g4 0 xdut.xcascade.g4p pwl(0 0 {c_g4} 0 {c_g4+1n} {q_g4/4n} {c_g4+4n} {q_g4/4n} {c_g4+5n} 0)
+iprobe_o3 0 xdut.xcascade.o3p pwl(0 0 {c_o3} 0 {c_o3+1n} {q_o3/4n} {c_o3+4n} {q_o3/4n} {c_o3+5n} 0)
+iprobe_o4 0 xdut.outp pwl(0 0 {c_o4} 0 {c_o4+1n} {q_o4/4n} {c_o4+4n} {q_o4/4n} {c_o4+5n} 0)
+.csparam q_g1={q_g1}
+.csparam q_g2={q_g2}
+.csparam q_o1={q_o1}
+.csparam q_g3={q_g3}
+.csparam q_o2={q_o2}
+.csparam q_g4={q_g4}
+.csparam q_o3={q_o3}
+.csparam q_o4={q_o4}
+
+* COLUMN LINE FOR .NOISE
+* The sink takes an ideal 1 uA, so the bench bias source adds no noise. Noiseless 1 nS
+* transconductors hold the floating diffusion and the gate nodes at the levels the transient
+* gives, and leave them floating in the column band as they are when sampled.
+inoise_bias array noise_ibias 1u
+xnoise_pixel noise_col array 0 0 0 0 pixel
+xnoise_sink noise_ibias noise_col array 0 array 0 column_sink
+cnoise_wire noise_col 0 20f
+xnoise_caps noise_col noise_ref noise_gp noise_gn input_caps
+vnoise_ref noise_ref 0 dc 0.6 ac 1
+gnoise_fd xnoise_pixel.fd 0 xnoise_pixel.fd noise_fd_level 1n
+vnoise_fd noise_fd_level 0 1.1
+gnoise_gp noise_gp 0 noise_gp noise_gate_level 1n
+gnoise_gn noise_gn 0 noise_gn noise_gate_level 1n
+vnoise_gate noise_gate_level 0 0.2
+
+.control
+save v(sync) v(col) v(ref) v(kelvin) v(xpixel.fd) v(xdut.dio1_p) v(xdut.kick1_p)
+save v(xdut.g1p) v(xdut.g1n) v(xdut.xcascade.xs1.s) v(xdut.xcascade.o1p) v(xdut.xcascade.o1n)
+save v(xdut.xcascade.g2p) v(xdut.xcascade.g2n) v(xdut.xcascade.xs2.s) v(xdut.xcascade.o2p) v(xdut.xcascade.o2n)
+save v(xdut.xcascade.g3p) v(xdut.xcascade.g3n) v(xdut.xcascade.xs3.s) v(xdut.xcascade.o3p) v(xdut.xcascade.o3n)
+save v(xdut.xcascade.g4p) v(xdut.xcascade.g4n) v(xdut.xcascade.xs4.s) v(xdut.outp) v(xdut.outn)
+let t_stop = t_last + 31*tclk
+tran 1n $&t_stop
+set failed = 0
+
+* CONVERSIONS
+* 6 and 7 follow five warm-up conversions, 8 carries the charge probes
+meas tran t_a when v(sync)=0.6 rise=6
+meas tran t_b when v(sync)=0.6 rise=7
+meas tran t_c when v(sync)=0.6 rise=8
+let lag = t_c - t_last
+if lag < 0 or lag > 8n
+  echo "Error: conversion 8 starts $&lag s after the probe schedule"
+  set failed = 1
+end
+
+* INPUT AND STAGE GATES
+* The input is the settled fall of col against ref, read before the pixel reset. The column
+* has not settled when stage 1 fires, and the gains to the stage gates carry that loss.
+foreach conv a b
+  let t_read = t_$conv + 11*tclk - 2n
+  meas tran col_open find v(col) at=$&t_read
+  meas tran ref_open find v(ref) at=$&t_read
+  meas tran gate1p_open find v(xdut.g1p) at=$&t_read
+  meas tran gate1n_open find v(xdut.g1n) at=$&t_read
+  let t_read = t_$conv + 19*tclk - 2n
+  meas tran col_settled find v(col) at=$&t_read
+  meas tran ref_settled find v(ref) at=$&t_read
+  let in_$conv = col_open - ref_open - col_settled + ref_settled
+  let t_read = t_$conv + 16*tclk - 2n
+  meas tran gate1p find v(xdut.g1p) at=$&t_read
+  meas tran gate1n find v(xdut.g1n) at=$&t_read
+  let gate1_$conv = gate1p - gate1n - gate1p_open + gate1n_open
+  let t_read = t_$conv + 19*tclk - 2n
+  meas tran gate2p find v(xdut.xcascade.g2p) at=$&t_read
+  meas tran gate2n find v(xdut.xcascade.g2n) at=$&t_read
+  let gate2_$conv = gate2p - gate2n
+  let t_read = t_$conv + 22*tclk - 2n
+  meas tran gate3p find v(xdut.xcascade.g3p) at=$&t_read
+  meas tran gate3n find v(xdut.xcascade.g3n) at=$&t_read
+  let gate3_$conv = gate3p - gate3n
+  let t_read = t_$conv + 25*tclk - 2n
+  meas tran gate4p find v(xdut.xcascade.g4p) at=$&t_read
+  meas tran gate4n find v(xdut.xcascade.g4n) at=$&t_read
+  let gate4_$conv = gate4p - gate4n
+  let t_read = t_$conv + 28*tclk - 2n
+  meas tran latchp find v(xdut.outp) at=$&t_read
+  meas tran latchn find v(xdut.outn) at=$&t_read
+  let latch_$conv = latchp - latchn
+end
+let step_in = in_a - in_b
+let gain1 = abs((gate1_a - gate1_b)/step_in)
+let gain2 = abs((gate2_a - gate2_b)/step_in)
+let gain3 = abs((gate3_a - gate3_b)/step_in)
+let gain4 = abs((gate4_a - gate4_b)/step_in)
+let gain_latch = abs((latch_a - latch_b)/step_in)
+if abs(step_in) < 20u
+  echo "Error: conversions 6 and 7 differ by $&step_in V at the input"
+  set failed = 1
+end
+if col_open < 0.2 or ref_open < 0.2 or gain1 < 0.3 or gain1 > 1.1 or gain2 < 2*gain1 or gain3 < 2*gain2 or gain4 < 2*gain3
+  echo "Error: the columns or the cascade are not working, col $&col_open V, ref $&ref_open V"
+  set failed = 1
+end
+
+* GATE NODE CAPACITANCE
+* The column recovers slowly from the probe on g1p, so the gate charge is solved for the total
+* capacitance and the input capacitor from two instants. Conversion 7 at the same instants is
+* the baseline, which removes the settling of the column after the pixel reset.
+let shift = t_c - t_b
+let t_probe = t_last + 24*tclk + 12n
+let t_base = t_probe - shift
+meas tran gate_before find v(xdut.g1p) at=$&t_probe
+meas tran gate_before_base find v(xdut.g1p) at=$&t_base
+meas tran col_before find v(col) at=$&t_probe
+meas tran col_before_base find v(col) at=$&t_base
+let t_probe = t_last + 24*tclk + 20n
+let t_base = t_probe - shift
+meas tran gate_early find v(xdut.g1p) at=$&t_probe
+meas tran gate_early_base find v(xdut.g1p) at=$&t_base
+meas tran col_early find v(col) at=$&t_probe
+meas tran col_early_base find v(col) at=$&t_base
+let t_probe = t_last + 24*tclk + 6*tclk + 20n
+let t_base = t_probe - shift
+meas tran gate_late find v(xdut.g1p) at=$&t_probe
+meas tran gate_late_base find v(xdut.g1p) at=$&t_base
+meas tran col_late find v(col) at=$&t_probe
+meas tran col_late_base find v(col) at=$&t_base
+let dg_early = gate_early - gate_early_base - gate_before + gate_before_base
+let dc_early = col_early - col_early_base - col_before + col_before_base
+let dg_late = gate_late - gate_late_base - gate_before + gate_before_base
+let dc_late = col_late - col_late_base - col_before + col_before_base
+let cgate1 = q_g1*(dc_late - dc_early)/(dg_early*dc_late - dg_late*dc_early)
+let cinput = (cgate1*dg_early - q_g1)/dc_early
+
+* CAPACITANCE OF FLOATING NODES
+let t_probe = t_last + 12*tclk + 12n
+meas tran g2_before find v(xdut.xcascade.g2p) at=$&t_probe
+let t_probe = t_last + 12*tclk + 24n
+meas tran g2_after find v(xdut.xcascade.g2p) at=$&t_probe
+let cg2 = q_g2/(g2_after - g2_before)
+let t_probe = t_last + 13*tclk + 12n
+meas tran o1_before find v(xdut.xcascade.o1p) at=$&t_probe
+let t_probe = t_last + 13*tclk + 24n
+meas tran o1_after find v(xdut.xcascade.o1p) at=$&t_probe
+let co1 = q_o1/(o1_after - o1_before)
+let t_probe = t_last + 14*tclk + 12n
+meas tran g3_before find v(xdut.xcascade.g3p) at=$&t_probe
+let t_probe = t_last + 14*tclk + 24n
+meas tran g3_after find v(xdut.xcascade.g3p) at=$&t_probe
+let cg3 = q_g3/(g3_after - g3_before)
+let t_probe = t_last + 15*tclk + 12n
+meas tran o2_before find v(xdut.xcascade.o2p) at=$&t_probe
+let t_probe = t_last + 15*tclk + 24n
+meas tran o2_after find v(xdut.xcascade.o2p) at=$&t_probe
+let co2 = q_o2/(o2_after - o2_before)
+let t_probe = t_last + 16*tclk + 12n
+meas tran g4_before find v(xdut.xcascade.g4p) at=$&t_probe
+let t_probe = t_last + 16*tclk + 24n
+meas tran g4_after find v(xdut.xcascade.g4p) at=$&t_probe
+let cg4 = q_g4/(g4_after - g4_before)
+let t_probe = t_last + 17*tclk + 12n
+meas tran o3_before find v(xdut.xcascade.o3p) at=$&t_probe
+let t_probe = t_last + 17*tclk + 24n
+meas tran o3_after find v(xdut.xcascade.o3p) at=$&t_probe
+let co3 = q_o3/(o3_after - o3_before)
+let t_probe = t_last + 20*tclk + 12n
+meas tran o4_before find v(xdut.outp) at=$&t_probe
+let t_probe = t_last + 20*tclk + 24n
+meas tran o4_after find v(xdut.outp) at=$&t_probe
+let co4 = q_o4/(o4_after - o4_before)
+
+* TRANSFERRED CHARGE
+* Charge that leaves the two drain-side nodes of a stage between the start of its transfer
+* and the opening of its drain switches, in conversion 7.
+let t_start = t_b + 15*tclk - 2n
+let t_end = t_b + 19*tclk - 2n
+meas tran o1_start find v(xdut.xcascade.o1p) at=$&t_start
+meas tran o1n_start find v(xdut.xcascade.o1n) at=$&t_start
+meas tran o1_end find v(xdut.xcascade.o1p) at=$&t_end
+meas tran o1n_end find v(xdut.xcascade.o1n) at=$&t_end
+let charge1 = co1*(o1_start - o1_end + o1n_start - o1n_end)
+let t_start = t_b + 19*tclk - 2n
+let t_end = t_b + 22*tclk - 2n
+meas tran o2_start find v(xdut.xcascade.o2p) at=$&t_start
+meas tran o2n_start find v(xdut.xcascade.o2n) at=$&t_start
+meas tran o2_end find v(xdut.xcascade.o2p) at=$&t_end
+meas tran o2n_end find v(xdut.xcascade.o2n) at=$&t_end
+let charge2 = co2*(o2_start - o2_end + o2n_start - o2n_end)
+let t_start = t_b + 22*tclk - 2n
+let t_end = t_b + 25*tclk - 2n
+meas tran o3_start find v(xdut.xcascade.o3p) at=$&t_start
+meas tran o3n_start find v(xdut.xcascade.o3n) at=$&t_start
+meas tran o3_end find v(xdut.xcascade.o3p) at=$&t_end
+meas tran o3n_end find v(xdut.xcascade.o3n) at=$&t_end
+let charge3 = co3*(o3_start - o3_end + o3n_start - o3n_end)
+let t_start = t_b + 25*tclk - 2n
+let t_end = t_b + 28*tclk - 2n
+meas tran o4_start find v(xdut.outp) at=$&t_start
+meas tran o4n_start find v(xdut.outn) at=$&t_start
+meas tran o4_end find v(xdut.outp) at=$&t_end
+meas tran o4n_end find v(xdut.outn) at=$&t_end
+let charge4 = co4*(o4_start - o4_end + o4n_start - o4n_end)
+
+* SUBTHRESHOLD SLOPE
+* During the diode reset of conversion 7 the gate node discharges through its own transfer
+* device, bulk at vss, with I ~ exp((Vg - n*Vs)/(n*UT)). Two one-cycle windows give the current
+* ratio from the gate slope and n*UT = dVg/(ln(I1/I2) + dVs/UT). The stage-1 gate slope is
+* corrected for the column, which moves it through the input capacitor, and later stages see a
+* precharged node on the far side of their coupling capacitor.
+* The four pairs share device type and length, so the largest slope between UT and 2.5*UT is
+* used for every stage. Stages 3 and 4 reach the end of their decay at some corners and give
+* no usable slope there.
+meas tran kelvin find v(kelvin) at=$&t_b
+let ut = 1.380649e-23*kelvin/1.602176634e-19
+let couple1 = cinput/cgate1
+let t_read = t_b + 5*tclk
+meas tran gate_earlya_1 find v(xdut.g1p) at=$&t_read
+meas tran source_earlya_1 find v(xdut.xcascade.xs1.s) at=$&t_read
+meas tran far_earlya_1 find v(col) at=$&t_read
+let t_read = t_b + 6*tclk
+meas tran gate_earlyb_1 find v(xdut.g1p) at=$&t_read
+meas tran source_earlyb_1 find v(xdut.xcascade.xs1.s) at=$&t_read
+meas tran far_earlyb_1 find v(col) at=$&t_read
+let t_read = t_b + 9.8*tclk
+meas tran gate_latea_1 find v(xdut.g1p) at=$&t_read
+meas tran source_latea_1 find v(xdut.xcascade.xs1.s) at=$&t_read
+meas tran far_latea_1 find v(col) at=$&t_read
+let t_read = t_b + 10.8*tclk
+meas tran gate_lateb_1 find v(xdut.g1p) at=$&t_read
+meas tran source_lateb_1 find v(xdut.xcascade.xs1.s) at=$&t_read
+meas tran far_lateb_1 find v(col) at=$&t_read
+let couple2 = 0
+let t_read = t_b + 5*tclk
+meas tran gate_earlya_2 find v(xdut.xcascade.g2p) at=$&t_read
+meas tran source_earlya_2 find v(xdut.xcascade.xs2.s) at=$&t_read
+meas tran far_earlya_2 find v(xdut.xcascade.o1p) at=$&t_read
+let t_read = t_b + 6*tclk
+meas tran gate_earlyb_2 find v(xdut.xcascade.g2p) at=$&t_read
+meas tran source_earlyb_2 find v(xdut.xcascade.xs2.s) at=$&t_read
+meas tran far_earlyb_2 find v(xdut.xcascade.o1p) at=$&t_read
+let t_read = t_b + 10.8*tclk
+meas tran gate_latea_2 find v(xdut.xcascade.g2p) at=$&t_read
+meas tran source_latea_2 find v(xdut.xcascade.xs2.s) at=$&t_read
+meas tran far_latea_2 find v(xdut.xcascade.o1p) at=$&t_read
+let t_read = t_b + 11.8*tclk
+meas tran gate_lateb_2 find v(xdut.xcascade.g2p) at=$&t_read
+meas tran source_lateb_2 find v(xdut.xcascade.xs2.s) at=$&t_read
+meas tran far_lateb_2 find v(xdut.xcascade.o1p) at=$&t_read
+let couple3 = 0
+let t_read = t_b + 5*tclk
+meas tran gate_earlya_3 find v(xdut.xcascade.g3p) at=$&t_read
+meas tran source_earlya_3 find v(xdut.xcascade.xs3.s) at=$&t_read
+meas tran far_earlya_3 find v(xdut.xcascade.o2p) at=$&t_read
+let t_read = t_b + 6*tclk
+meas tran gate_earlyb_3 find v(xdut.xcascade.g3p) at=$&t_read
+meas tran source_earlyb_3 find v(xdut.xcascade.xs3.s) at=$&t_read
+meas tran far_earlyb_3 find v(xdut.xcascade.o2p) at=$&t_read
+let t_read = t_b + 12.8*tclk
+meas tran gate_latea_3 find v(xdut.xcascade.g3p) at=$&t_read
+meas tran source_latea_3 find v(xdut.xcascade.xs3.s) at=$&t_read
+meas tran far_latea_3 find v(xdut.xcascade.o2p) at=$&t_read
+let t_read = t_b + 13.8*tclk
+meas tran gate_lateb_3 find v(xdut.xcascade.g3p) at=$&t_read
+meas tran source_lateb_3 find v(xdut.xcascade.xs3.s) at=$&t_read
+meas tran far_lateb_3 find v(xdut.xcascade.o2p) at=$&t_read
+let couple4 = 0
+let t_read = t_b + 5*tclk
+meas tran gate_earlya_4 find v(xdut.xcascade.g4p) at=$&t_read
+meas tran source_earlya_4 find v(xdut.xcascade.xs4.s) at=$&t_read
+meas tran far_earlya_4 find v(xdut.xcascade.o3p) at=$&t_read
+let t_read = t_b + 6*tclk
+meas tran gate_earlyb_4 find v(xdut.xcascade.g4p) at=$&t_read
+meas tran source_earlyb_4 find v(xdut.xcascade.xs4.s) at=$&t_read
+meas tran far_earlyb_4 find v(xdut.xcascade.o3p) at=$&t_read
+let t_read = t_b + 14.8*tclk
+meas tran gate_latea_4 find v(xdut.xcascade.g4p) at=$&t_read
+meas tran source_latea_4 find v(xdut.xcascade.xs4.s) at=$&t_read
+meas tran far_latea_4 find v(xdut.xcascade.o3p) at=$&t_read
+let t_read = t_b + 15.8*tclk
+meas tran gate_lateb_4 find v(xdut.xcascade.g4p) at=$&t_read
+meas tran source_lateb_4 find v(xdut.xcascade.xs4.s) at=$&t_read
+meas tran far_lateb_4 find v(xdut.xcascade.o3p) at=$&t_read
+let nut = 0
+foreach k 1 2 3 4
+  let rate_early = gate_earlya_$k - gate_earlyb_$k - couple$k*(far_earlya_$k - far_earlyb_$k)
+  let rate_late = gate_latea_$k - gate_lateb_$k - couple$k*(far_latea_$k - far_lateb_$k)
+  let gate_step = (gate_earlya_$k + gate_earlyb_$k - gate_latea_$k - gate_lateb_$k)/2
+  let source_step = (source_earlya_$k + source_earlyb_$k - source_latea_$k - source_lateb_$k)/2
+  let slope$k = 0
+  if rate_early > 0 and rate_late > 0
+    let slope$k = gate_step/(ln(rate_early/rate_late) + source_step/ut)
+  end
+  if slope$k > ut and slope$k < 2.5*ut and slope$k > nut
+    let nut = slope$k
+  end
+end
+if nut = 0
+  echo "Error: no stage gives a subthreshold slope between UT and 2.5*UT"
+  set failed = 1
+end
+
+* PARTS AND TOTAL
+let kt = 1.380649e-23*kelvin
+let q = 1.602176634e-19
+let reset1 = sqrt(kt/cgate1)/gain1
+let transfer1 = 2*nut*sqrt(q/charge1)/gain1
+let later2 = (kt/cg2 + (2*nut)^2*q/charge2)/gain2^2
+let later3 = (kt/cg3 + (2*nut)^2*q/charge3)/gain3^2
+let later4 = (kt/cg4 + (2*nut)^2*q/charge4)/gain4^2
+let later = sqrt(later2 + later3 + later4)
+
+* StrongARM with 1x0.5 um inputs and a few fF on its integrating nodes is taken at 1 mVrms at
+* its inputs, above what kT/C of those nodes over the input-pair gain gives. It is referred
+* through the gain measured to the latch inputs, which stage 4 compresses at these inputs.
+let latch = 1m/gain_latch
+
+* COLUMN
+* The stage-1 gate samples the column when its diode reset ends and again when stage 1 fires.
+* Weighting the spectrum by 2*(1 - cos(2*pi*f*dt)) doubles the power of white noise and drops
+* what the two samples share, the flicker noise and the drift of the floating diffusion.
+meas tran t_open when v(xdut.dio1_p)=0.6 fall=1 td=$&t_b
+meas tran t_kick when v(xdut.kick1_p)=0.6 fall=1 td=$&t_b
+let t_level = t_b + 11*tclk - 2n
+meas tran fd_level find v(xpixel.fd) at=$&t_level
+meas tran gate_level find v(xdut.g1p) at=$&t_level
+let dt = t_kick - t_open
+set spacing = "$&dt"
+set tran_plot = $curplot
+reset
+alter vnoise_fd dc = fd_level
+alter vnoise_gate dc = gate_level
+noise v(noise_col) vnoise_ref dec 20 1k 10G
+setplot noise1
+let dt = $spacing
+let weighted = 2*(1 - cos(2*pi*frequency*dt))*onoise_spectrum^2
+let points = length(frequency)
+let power = 0
+let index = 1
+while index < points
+  let power = power + 0.5*(weighted[index] + weighted[index - 1])*(frequency[index] - frequency[index - 1])
+  let index = index + 1
+end
+set column = "$&power"
+setplot $tran_plot
+let column = sqrt($column)
+
+* REPORT
+echo "gains to the stage gates: $&gain1 $&gain2 $&gain3 $&gain4, to the latch: $&gain_latch"
+echo "gate capacitances (F): $&cgate1 $&cg2 $&cg3 $&cg4, input capacitor $&cinput"
+echo "drain capacitances (F): $&co1 $&co2 $&co3 $&co4"
+echo "transferred charge (C): $&charge1 $&charge2 $&charge3 $&charge4"
+echo "n*UT (V): $&slope1 $&slope2 $&slope3 $&slope4, used $&nut, UT $&ut"
+echo "sample spacing $&dt s, floating diffusion $&fd_level V, stage-1 gate $&gate_level V"
+let noise = sqrt(column^2 + reset1^2 + transfer1^2 + later^2 + latch^2)
+let col_uvrms = 1e6*column
+let reset_uvrms = 1e6*reset1
+let transfer_uvrms = 1e6*transfer1
+let later_uvrms = 1e6*later
+let latch_uvrms = 1e6*latch
+let noise_uvrms = 1e6*noise
+
+* A missing vector makes a comparison false, so every part is checked before it is printed.
+let sane = 1
+foreach part col_uvrms reset_uvrms transfer_uvrms later_uvrms latch_uvrms noise_uvrms
+  if $part > 0 and $part < 1e5
+    let sane = sane
+  else
+    let sane = 0
+  end
+end
+if $failed = 0 and sane = 1
+  echo "col_uvrms = $&col_uvrms"
+  echo "reset_uvrms = $&reset_uvrms"
+  echo "transfer_uvrms = $&transfer_uvrms"
+  echo "later_uvrms = $&later_uvrms"
+  echo "latch_uvrms = $&latch_uvrms"
+  echo "noise_uvrms = $&noise_uvrms"
+else
+  echo "Error: a measurement failed or is out of range, no noise figure is printed"
+end
+.endc
+.end

@@ -1,0 +1,140 @@
+Poira wake-up: first correct bit after pd falls at four clk phases
+.include ../spice/cta_cascade.spice
+.include ../spice/poira_column.spice
+.include pixel.spice
+.include bias_source.spice
+.param tclk=40.69n mode_sel=3 t_release=200n t_clk_stop=1
+.include harness.spice
+
+* SCHEDULE
+* Times count clk rising edges from the first one, taken at mid-swing. A release seen at edge n
+* brings sync after edge n+18. pd rises in cycle 31 of conversion 4, after its bit is read and
+* before the bench counts the boundary, so 5 conversions pass between releases and each release
+* starts on the other step. rst_n is seen at edge 5, so that cycle starts at edge 182 in the
+* warm-up and at edge 178 after a release. A release at phase 0 may be seen one edge early,
+* which moves pd into cycle 0 of conversion 5 and counts the same.
+.param t_off=20u
+.param t_edge={tclk/2+0.5n} n_warm=182 n_run=178 n_off={floor(t_off/tclk+1.75)} n_case={n_run+n_off}
+.param t_rise0={t_edge+(n_warm+0.75)*tclk}
+.param n_fall1={n_warm+n_off}
+.param t_fall1={t_edge+(n_fall1+0*n_case+0.00)*tclk} t_rise1={t_edge+(n_fall1+0*n_case+n_run+0.75)*tclk}
+.param t_fall2={t_edge+(n_fall1+1*n_case+0.00)*tclk} t_rise2={t_edge+(n_fall1+1*n_case+n_run+0.75)*tclk}
+.param t_fall3={t_edge+(n_fall1+2*n_case+0.25)*tclk} t_rise3={t_edge+(n_fall1+2*n_case+n_run+0.75)*tclk}
+.param t_fall4={t_edge+(n_fall1+3*n_case+0.25)*tclk} t_rise4={t_edge+(n_fall1+3*n_case+n_run+0.75)*tclk}
+.param t_fall5={t_edge+(n_fall1+4*n_case+0.50)*tclk} t_rise5={t_edge+(n_fall1+4*n_case+n_run+0.75)*tclk}
+.param t_fall6={t_edge+(n_fall1+5*n_case+0.50)*tclk} t_rise6={t_edge+(n_fall1+5*n_case+n_run+0.75)*tclk}
+.param t_fall7={t_edge+(n_fall1+6*n_case+0.75)*tclk} t_rise7={t_edge+(n_fall1+6*n_case+n_run+0.75)*tclk}
+.param t_fall8={t_edge+(n_fall1+7*n_case+0.75)*tclk} t_rise8={t_edge+(n_fall1+7*n_case+n_run+0.75)*tclk}
+.csparam tclk={tclk}
+.csparam vdd={vdd}
+.csparam t_stop={t_rise8+2*tclk}
+.csparam t_fall1={t_fall1}
+.csparam t_fall2={t_fall2}
+.csparam t_fall3={t_fall3}
+.csparam t_fall4={t_fall4}
+.csparam t_fall5={t_fall5}
+.csparam t_fall6={t_fall6}
+.csparam t_fall7={t_fall7}
+.csparam t_fall8={t_fall8}
+
+* SUPPLY
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+
+* POWER-DOWN PULSES
+vpd pd 0 pwl(0 0 {t_rise0-0.5n} 0 {t_rise0+0.5n} {vdd}
++ {t_fall1-0.5n} {vdd} {t_fall1+0.5n} 0 {t_rise1-0.5n} 0 {t_rise1+0.5n} {vdd}
++ {t_fall2-0.5n} {vdd} {t_fall2+0.5n} 0 {t_rise2-0.5n} 0 {t_rise2+0.5n} {vdd}
++ {t_fall3-0.5n} {vdd} {t_fall3+0.5n} 0 {t_rise3-0.5n} 0 {t_rise3+0.5n} {vdd}
++ {t_fall4-0.5n} {vdd} {t_fall4+0.5n} 0 {t_rise4-0.5n} 0 {t_rise4+0.5n} {vdd}
++ {t_fall5-0.5n} {vdd} {t_fall5+0.5n} 0 {t_rise5-0.5n} 0 {t_rise5+0.5n} {vdd}
++ {t_fall6-0.5n} {vdd} {t_fall6+0.5n} 0 {t_rise6-0.5n} 0 {t_rise6+0.5n} {vdd}
++ {t_fall7-0.5n} {vdd} {t_fall7+0.5n} 0 {t_rise7-0.5n} 0 {t_rise7+0.5n} {vdd}
++ {t_fall8-0.5n} {vdd} {t_fall8+0.5n} 0)
+
+.save v(pd) v(sync) v(dout) v(col_uv) v(col) v(ref) v(xdut.g1p) v(xdut.g1n)
+.save v(xdut.outp) v(xdut.outn) v(xdut.xcascade.xs1.s) v(xdut.decision)
+
+.control
+tran 1n $&t_stop
+let half = vdd/2
+let phases = 0*vector(8)
+let phases[2] = 0.25
+let phases[3] = 0.25
+let phases[4] = 0.5
+let phases[5] = 0.5
+let phases[6] = 0.75
+let phases[7] = 0.75
+let wake_us = 0
+
+* Comparisons are written gt, lt and eq because > and < redirect output in a let, and the
+* case lines are echoed unquoted because a quoted word list keeps its quotes.
+let case = 1
+while case le 8
+  let t_fall = t_fall$&case
+  let sync_times = 0*vector(5)
+  let correct = 0*vector(5)
+  set bits = ( )
+
+  * SCORE CONVERSIONS 0 TO 4
+  * Every meas result is preset to -1, a value it cannot take, so a failed meas cannot pass a
+  * stale value on.
+  let missing = 0
+  let k = 0
+  while k lt 5
+    let rise = k + 1
+    let t_sync = -1
+    meas tran t_sync when v(sync)=$&half rise=$&rise from=$&t_fall
+    if t_sync lt 0
+      let missing = 1
+      let t_sync = t_fall
+    end
+    let sync_times[k] = t_sync
+    let t_read = t_sync + 31.5*tclk
+    let level = -1
+    let code = -1
+    meas tran level find v(dout) at=$&t_read
+    meas tran code find v(col_uv) at=$&t_read
+    if level eq -1 or code eq -1
+      let missing = 1
+    end
+    if k eq 0
+      if code gt 500
+        set order = "700 then 300"
+      else
+        set order = "300 then 700"
+      end
+    end
+    if (level gt half) eq (code gt 500)
+      let correct[k] = 1
+    end
+    if level gt half
+      set bits = ( $bits 1 )
+    else
+      set bits = ( $bits 0 )
+    end
+    let k = k + 1
+  end
+
+  * WAKE TIME
+  * Five bits leave room for a first correct bit and four more only at conversion 0. A case that
+  * misses a bit, a sync or a sample gets the whole scoring window, which fails the row.
+  if vecmin(correct) eq 1 and missing eq 0
+    let wake = sync_times[0] + 31*tclk - t_fall
+    set result = "correct from conversion 0"
+  else
+    let wake = sync_times[4] + 31.5*tclk - t_fall
+    set result = "no correct run"
+  end
+  let wake_case_us = 1e6*wake
+  if wake_case_us gt wake_us
+    let wake_us = wake_case_us
+  end
+  let phase = phases[case - 1]
+  echo case $&case: release $&phase tclk after a clk edge / steps $order / bits $bits / $result / wake $&wake_case_us us
+  let case = case + 1
+end
+
+echo "wake_us = $&wake_us"
+.endc
+.end

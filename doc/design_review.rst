@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete
+cases by hand. A second review of the plan raised five more cases (R1 to R5). The table keeps
+each failing case, its severity, the fix and what covers it in this project. "Not yet" names the
+part of the build that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A stage whose two devices share one Ci is a charge-steering pair. With the source swing set
+       only by the tail current, the common mode falls 126, 250, 520 mV stage by stage and stage 4
+       runs out of headroom at 1.08 V.
+     - blocks decisions, offset, model gain
+     - Each stage fires once from a defined kick, in order, and is frozen by opening its drain
+       switches. Stages 2 to 4 let their source follow the common-mode step of the stage before
+       (a follower phase with the drains held at vdd) before their own kick, so the kick no longer
+       has to exceed that step.
+     - channel bench prints cm_latch_v and each stage's gain at every corner
+   * - 2
+     - Precharging stage k's drains after stage k+1 stored its level moves stage k+1's gates by
+       about 270 mV and brings stage-1 mismatch back.
+     - blocks decisions, offset
+     - Stage k's precharge is released one cycle before stage k+1's diode opens. Its later
+       precharge pulse (during the follower phase) finds the drains already at vdd.
+     - channel bench, offset bench
+   * - 3
+     - Pixel reset inside the CTA reset leaves 1.1 mV on the column at cycle 8.
+     - blocks decisions
+     - The pixel is reset in cycles 19 and 20, once stage 1 is frozen, and the column has until
+       the stage-1 diode opens at cycle 11 to settle.
+     - channel bench with reset feedthrough
+   * - 4
+     - A diode reset keeps 5 to 15 % of the previous state, so a 20-electron event spoils the
+       next conversion.
+     - blocks decisions
+     - Pre-reset of every stage: the two gates of each stage are equalised and pulled up by a few
+       nUT before the diode settle.
+     - channel bench with one 20-electron event
+   * - 5
+     - Noise is about 113 uV at ff and 85 C with Cb = 2 pF, and .noise cannot show the transfer term.
+     - blocks noise
+     - Cb = 4 pF, Ci1 = 4 pF. The noise bench computes the transfer terms from the simulated
+       charge.
+     - not yet: noise bench
+   * - 6
+     - Five thresholds a sample in the ripple bench cost about 105 minutes of CI.
+     - CI time
+     - One train a sample, successive approximation from dout, four narrowed searches.
+     - not yet: ripple bench, doc/runtime.rst
+   * - 7
+     - With the sink off in power-down the column floats up, and the first correct bit comes at
+       conversion 3 or 4 after wake-up.
+     - blocks wake-up
+     - Pre-reset erases the power-down state, and the sequencer holds the sink on for a fixed
+       stretch before the first conversion.
+     - not yet: wakeup bench
+   * - 8
+     - A conversion started from the DC operating point has no stage-1 gain, so a bisection over
+       single conversions measures the latch.
+     - offset and ripple unprovable
+     - Every figure comes from a train started by rst_n, with warm-up conversions discarded.
+     - every bench; the successive-approximation controller has known-answer tests
+   * - 9
+     - Opening the sink diode in power-down leaves the bench's 1 uA with no path.
+     - power-down unprovable
+     - The bench's bias is a PMOS mirror, a real source whose current falls to leakage when the
+       pin is released (see R1).
+     - powerdown bench
+   * - 10
+     - Kit inverters as phase drivers leak several times the 4 nA allocated at ff, 1.32 V, 85 C.
+     - likely blocks power-down
+     - Phase drivers are hand-written inverters with long L where they are off in power-down.
+     - powerdown bench at ff
+   * - 11
+     - Stage 4's Ci sized as five times the latch input leaves no room for parasitics, so the
+       cascade gain drops to about 300.
+     - weakens offset margin
+     - Each stage has an explicit output load and its Ci is sized against the whole node.
+     - channel bench prints each stage's gain
+   * - 12
+     - Freezing stage 1 by pulling its gates to vss and restoring them costs 3.3 uW.
+     - blocks active power
+     - No stage moves its gates to freeze. Every stage is frozen by opening its drain switches.
+     - channel bench (active_power row)
+   * - R1
+     - The power-down bench sums only vdd and ibias, so a sink left on (2 uA from col) reads a
+       few nA, and a user who leaves ibias on puts 1 uA into every powered-down column.
+     - blocks power-down
+     - In power-down the sink disconnects its ibias diode as well as its output devices. The
+       powerdown bench sums the vdd, ibias and col currents with the pixel powered and the bias
+       source left on.
+     - powerdown bench, planted fault sink_gate_pd
+   * - R2
+     - Column settling leaves out Cb, so a pixel reset late in the conversion leaves about 0.9 mV.
+     - blocks decisions
+     - The pixel reset moves to cycles 19 and 20, after stage 1 is frozen, which gives the column
+       more than 20 cycles before the stage-1 diode opens.
+     - channel bench with reset feedthrough; not yet: wakeup bench for the power-down case
+   * - R3
+     - Stages 2 to 4 are kicked below vss, where the source switch conducts and the freeze fails.
+     - blocks decisions at ff
+     - Sources of stages 2 to 4 are parked near a PMOS threshold during the gate reset and follow
+       the common-mode step before firing, so a kick of about 4 nUT suffices and no source goes
+       below vss. Freezing opens the drains, never moves the gates.
+     - channel bench at every corner
+   * - R4
+     - The power budget omits recharging the stage-1 drains from the transfer point and the kick
+       drivers.
+     - weakens active power
+     - Drain switches stay open during the diode settle, so the output nodes never leave vdd.
+       The kick drivers are counted in the vdd pin.
+     - channel bench (active_power row)
+   * - R5
+     - Power-down never takes effect if clk stops together with pd.
+     - blocks power-down
+     - pd forces the power-down state asynchronously; only its release is synchronised.
+     - not yet: seq_bench case with clk stopped; powerdown bench stops clk with pd

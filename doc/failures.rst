@@ -1,0 +1,67 @@
+Design failures
+===============
+
+Each entry is a failure met while building the channel, with its cause and the fix. Runs named
+"scratch" were hand runs of one block or the cascade with ideal phase sources, outside the
+repository; the others are benches of this project.
+
+PMOS source reset parks stage 1 near 0.66 V
+-------------------------------------------
+
+The first stage 1 reset its shared source through a PMOS with its gate at vss, so that a kick
+below vss could never turn the switch on. With the stage-1 diode current of about 0.6 uA flowing
+into the source, the PMOS only held it at 0.66 V, and the stage-1 gates settled at 1.04 V, too
+close to vdd for the drain swing (scratch run of stage 1 alone at tt).
+
+Fix: stage 1 resets its source to vss through an NMOS. Its kick is only about 3 nUT, so the
+source dips less than 0.1 V below vss. The PMOS park is kept for stages 2 to 4, whose diode
+currents are ten times smaller.
+
+Stage 3 starved by the common-mode step of stage 2
+--------------------------------------------------
+
+With every source reset to a fixed level and a fixed kick of 0.3 V, stage 2 fired harder than
+planned and its outputs fell 0.46 V in common mode. That step cut stage 3 off (gain 1.2), and
+stage 4, with almost no step in front of it, fired so hard that its outputs fell 0.83 V (scratch
+cascade run at tt). The common mode of each stage depended on the stage before, so the chain had
+no stable operating point.
+
+Fix: stages 2 to 4 got a follower phase. While the stage before fires, the stage's source is
+released onto a weak NMOS load with its drains held at vdd, so the source follows its own gates
+down by the common-mode step. The kick is then only about 4 nUT, measured from where the source
+actually is. After the change all four stages amplified at tt, ss and ff, and the stage-4
+outputs stayed above 0.7 V at the latch (scratch cascade runs).
+
+NMOS diode switches do not close at ss
+--------------------------------------
+
+Stages 2 to 4 park their sources near a PMOS threshold, so their gates settle near 0.8 V, and
+0.95 V at ss and 1.08 V. An NMOS diode switch with its gate at vdd has no overdrive there.
+
+Fix: stages 2 to 4 use PMOS diode switches and a PMOS equaliser. Stage 1, whose gates sit near
+0.2 V, keeps NMOS switches.
+
+Column impedance in series with the stage-1 diode reset
+-------------------------------------------------------
+
+The stage-1 gates are reset behind the 4 pF input capacitors, and the diode current at the end of
+the reset (about 0.4 uA) flows through the column's own source impedance. When the diode opens,
+the current stops and the column rises by that current times the impedance, which the gate keeps.
+In a scratch run with 10 kOhm in the column and an ideal reference, the gate difference jumped
+by 5 mV when the diode opened.
+
+Fix for now: the reference input must have the source impedance of the column, so the two steps
+cancel. The benches drive ref from a dark reference column (a second bench pixel with a 2 uA
+sink), and the port table states the requirement. The residue scales with the mismatch of the two
+source impedances, so the offset row is at risk until the stage-1 reset ends with a smaller
+current (a bias current at the end of the diode settle, or a longer settle).
+
+Power-down leakage at ff through precharged outputs
+---------------------------------------------------
+
+With the precharge on in power-down, each stage output sat at vdd above an off drain switch, and
+the vdd pin drew 24.5 nA at ff, 1.32 V, 85 C, against 20 nA for the whole channel (powerdown
+bench at ff).
+
+Fix: the precharge is off in power-down. The outputs float and are precharged again in cycle 0
+of the first conversion. The same bench then read 16.8 nA at ff.

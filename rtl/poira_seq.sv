@@ -1,0 +1,174 @@
+// Phase sequencer of the Poira column readout channel.
+
+module poira_seq (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        pd,
+    output logic [31:0] phase
+);
+
+    localparam int WAKE_STRETCH = 16;    // cycles of sink settling after release
+    localparam int WAKE_WIDTH   = $clog2(WAKE_STRETCH + 1);
+
+    localparam logic [WAKE_WIDTH-1:0] WAKE_LAST  = WAKE_WIDTH'(WAKE_STRETCH);
+    localparam logic [4:0]            LAST_CYCLE = 31;
+
+    // PHASE BITS
+    localparam int EQ      = 0;
+    localparam int PUP     = 1;
+    localparam int EQ1     = 2;
+    localparam int PUP1    = 3;
+    localparam int DIO1    = 4;
+    localparam int DIO2    = 5;
+    localparam int DIO3    = 6;
+    localparam int DIO4    = 7;
+    localparam int PRC1    = 8;
+    localparam int PRC2    = 9;
+    localparam int PRC3    = 10;
+    localparam int PRC4    = 11;
+    localparam int SRC1    = 12;
+    localparam int SRP2    = 13;
+    localparam int SRP3    = 14;
+    localparam int SRP4    = 15;
+    localparam int FLW2    = 16;
+    localparam int FLW3    = 17;
+    localparam int FLW4    = 18;
+    localparam int KICK1   = 19;
+    localparam int KICK2   = 20;
+    localparam int KICK3   = 21;
+    localparam int KICK4   = 22;
+    localparam int DRN1    = 23;
+    localparam int DRN2    = 24;
+    localparam int DRN3    = 25;
+    localparam int DRN4    = 26;
+    localparam int LAT     = 27;
+    localparam int XFER    = 28;
+    localparam int SINK_ON = 29;
+    localparam int VALID   = 30;
+    localparam int SYNC    = 31;
+
+    // Source resets and kick lines high, everything else off. The precharge is off
+    // too, because an off drain switch under a precharged output leaks at ff.
+    localparam logic [31:0] PHASE_OFF  = 32'h0078f000;
+
+    // The wake-up stretch also pulls every stage's gates up with their diodes
+    // closed, which lifts the parked sources of stages 2 to 4 back above their
+    // PMOS threshold and starts the first diode settle far above the transfer
+    // point, whatever power-down left behind.
+    localparam logic [31:0] PHASE_WAKE = PHASE_OFF | (32'd1 << SINK_ON) | (32'd1 << EQ) | (32'd1 << PUP)
+                                       | (32'd1 << EQ1) | (32'd1 << PUP1) | (32'd1 << DIO1) | (32'd1 << DIO2)
+                                       | (32'd1 << DIO3) | (32'd1 << DIO4);
+
+    // PHASE TABLE
+    function automatic logic between(input logic [4:0] cycle, input logic [4:0] first,
+                                     input logic [4:0] last);
+        between = cycle >= first && cycle <= last;
+    endfunction
+
+    // Stage 1 is pre-reset in cycles 19 and 20, with the pixel reset and right after
+    // its own freeze, and its diode settles from cycle 21 to cycle 10 of the next
+    // conversion, so the column kicked by the pre-reset has settled when it opens.
+    function automatic logic [31:0] table_row(input logic [4:0] cycle);
+        logic [31:0] row;
+        row          = '0;
+        row[EQ]      = between(cycle, 0, 1);
+        row[PUP]     = between(cycle, 0, 0);
+        row[EQ1]     = between(cycle, 19, 20);
+        row[PUP1]    = between(cycle, 19, 19);
+        row[DIO1]    = between(cycle, 0, 10) | between(cycle, 21, 31);
+        row[DIO2]    = between(cycle, 2, 11);
+        row[DIO3]    = between(cycle, 2, 13);
+        row[DIO4]    = between(cycle, 2, 15);
+        row[PRC1]    = between(cycle, 0, 10);
+        row[PRC2]    = between(cycle, 0, 12) | between(cycle, 16, 18);
+        row[PRC3]    = between(cycle, 0, 14) | between(cycle, 19, 21);
+        row[PRC4]    = between(cycle, 0, 16) | between(cycle, 22, 24);
+        row[SRC1]    = between(cycle, 0, 14) | between(cycle, 19, 31);
+        row[SRP2]    = between(cycle, 0, 15);
+        row[SRP3]    = between(cycle, 0, 18);
+        row[SRP4]    = between(cycle, 0, 21);
+        row[FLW2]    = between(cycle, 16, 18);
+        row[FLW3]    = between(cycle, 19, 21);
+        row[FLW4]    = between(cycle, 22, 24);
+        row[KICK1]   = between(cycle, 0, 15);
+        row[KICK2]   = between(cycle, 0, 18);
+        row[KICK3]   = between(cycle, 0, 21);
+        row[KICK4]   = between(cycle, 0, 24);
+        row[DRN1]    = between(cycle, 15, 18);
+        row[DRN2]    = between(cycle, 16, 21);
+        row[DRN3]    = between(cycle, 19, 24);
+        row[DRN4]    = between(cycle, 22, 27);
+        row[LAT]     = between(cycle, 28, 31);
+        row[XFER]    = between(cycle, 30, 30);
+        row[SINK_ON] = 1'b1;
+        row[SYNC]    = between(cycle, 0, 0);
+        table_row = row;
+    endfunction
+
+    // RELEASE SYNCHRONISER
+    // pd and reset set both flip-flops at once, and only their release waits
+    // for two clk edges. The phase flip-flops below are forced through hold, so
+    // power-down needs no clk edge.
+    logic       clear;
+    logic [1:0] release_sync;
+    logic       hold;
+
+    assign clear = pd | ~rst_n;
+
+    always_ff @(posedge clk or posedge clear) begin
+        if (clear) release_sync <= 2'b11;
+        else       release_sync <= {release_sync[0], 1'b0};
+    end
+
+    assign hold = release_sync[1];
+
+    // COUNTERS
+    logic [WAKE_WIDTH-1:0] wake_count;    // wake-up cycles entered
+    logic                  running;
+    logic [4:0]            cycle;
+
+    logic [WAKE_WIDTH-1:0] next_wake_count;
+    logic                  next_running;
+    logic [4:0]            next_cycle;
+    logic                  next_valid;
+
+    always_comb begin
+        next_wake_count = wake_count;
+        next_running    = running;
+        next_cycle      = cycle;
+        next_valid      = phase[VALID];
+
+        if (running) begin
+            next_cycle = cycle + 5'd1;
+            if (cycle == LAST_CYCLE) next_valid = 1'b1;
+        end else if (wake_count == WAKE_LAST) begin
+            next_running = 1'b1;
+            next_cycle   = '0;
+        end else begin
+            next_wake_count = wake_count + 1'b1;
+        end
+    end
+
+    // STATE AND PHASE REGISTERS
+    // The phase word is decoded from the next state and registered, so every
+    // phase line changes only just after a rising clk edge and never glitches.
+    always_ff @(posedge clk or posedge hold) begin
+        if (hold) begin
+            wake_count <= '0;
+            running    <= 1'b0;
+            cycle      <= '0;
+            phase      <= PHASE_OFF;
+        end else begin
+            wake_count <= next_wake_count;
+            running    <= next_running;
+            cycle      <= next_cycle;
+            if (next_running) begin
+                phase        <= table_row(next_cycle);
+                phase[VALID] <= next_valid;
+            end else begin
+                phase <= PHASE_WAKE;
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,32 @@
+.subckt column_sink ibias col en en_b vdd vss
+
+* DIODE SWITCH
+xm1 ibias en diode_mid vss sg13_lv_nmos w=0.3u l=0.13u $ carries no dc current, stacked for low leakage
+xm2 diode_mid en gate vss sg13_lv_nmos w=0.3u l=0.13u
+xm3 ibias en_b gate vdd sg13_lv_pmos w=0.3u l=0.5u
+
+* GATE CLAMP
+xm4 gate en_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* REFERENCE
+xm5 ibias gate ref_mid vss sg13_lv_nmos w=20u l=3u $ W/L 29 times that of xm6, which sets xm6 near 0.2 V drain voltage
+xm6 ref_mid gate ref_foot vss sg13_lv_nmos w=0.7u l=3u
+xm7 ref_foot en vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* OUTPUT
+xm8 col gate out_mid vss sg13_lv_nmos w=20u l=3u
+xm9 col gate out_mid vss sg13_lv_nmos w=20u l=3u
+xm10 out_mid gate out_foot vss sg13_lv_nmos w=0.7u l=3u
+xm11 out_mid gate out_foot vss sg13_lv_nmos w=0.7u l=3u
+xm12 out_foot en vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum L footer cuts the off-state leakage of the long devices
+xm13 out_foot en vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* WIRE LOAD ESTIMATE
+cw1 diode_mid vss 1f
+cw2 gate vss 5f
+cw3 ref_mid vss 2f
+cw4 ref_foot vss 1f
+cw5 out_mid vss 3f
+cw6 out_foot vss 2f
+
+.ends column_sink

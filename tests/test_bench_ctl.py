@@ -1,0 +1,224 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SOURCE = ROOT / "bench" / "bench_ctl.sv"
+BUILD_SCRIPT = ROOT / "bench" / "build_bench_ctl.sh"
+LIBRARY = ROOT / "build" / "bench_ctl" / "bench_ctl.so"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+
+T_CLK = 40.69e-9
+T_CONV = 32 * T_CLK
+T_START = 4 * T_CLK  # first sync in standin.inc
+EDGE_DELAY = 1.6e-9  # d_cosim output delay plus half a bridge edge
+
+VALUE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+]?[0-9][0-9.eE+-]*)", re.MULTILINE)
+
+
+class DeckError(RuntimeError):
+    pass
+
+
+def spiceinit():
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for model in ("psp103", "r3_cmc", "mosvar", "psp103_nqs"):
+        lines.append(f"osdi {OSDI / (model + '.osdi')}")
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(name, run_dir, names, replace=()):
+    """Run a case deck in run_dir and return the named measurements."""
+    text = (CASES / name).read_text()
+    text = text.replace("$PDK_ROOT", str(PDK_ROOT)).replace("$ROOT", str(ROOT))
+    for old, new in replace:
+        text = text.replace(old, new)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "deck.sp").write_text(text)
+    (run_dir / ".spiceinit").write_text(spiceinit())
+
+    env = dict(os.environ, HOME=str(run_dir))
+    proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, env=env,
+                          capture_output=True, text=True, timeout=300)
+    output = proc.stdout + proc.stderr
+    (run_dir / "deck.log").write_text(output)
+
+    # ngspice exits with 0 after most deck errors, so the log is checked as well.
+    problems = [line for line in output.splitlines()
+                if "Error" in line or "failed to load" in line]
+    if proc.returncode != 0 or problems:
+        raise DeckError(f"{name}: exit {proc.returncode}\n" + "\n".join(problems[:10]))
+
+    values = {key: float(value) for key, value in VALUE.findall(output)}
+    missing = [key for key in names if key not in values]
+    if missing:
+        raise DeckError(f"{name}: no result for {', '.join(missing)}")
+    return {key: values[key] for key in names}
+
+
+@pytest.fixture(scope="session")
+def library():
+    stale = not LIBRARY.exists() or LIBRARY.stat().st_mtime < SOURCE.stat().st_mtime
+    if stale:
+        proc = subprocess.run(["bash", str(BUILD_SCRIPT)], cwd=ROOT,
+                              capture_output=True, text=True, timeout=600)
+        assert proc.returncode == 0, proc.stdout + proc.stderr
+    assert LIBRARY.exists()
+    return LIBRARY
+
+
+# OFFSET SEARCH
+
+def test_offset_search_finds_threshold(library, tmp_path):
+    result = run_deck("sar_known.sp", tmp_path, ["t_done", "threshold", "tag_read"])
+    assert abs(result["threshold"] - 523) <= 1
+    assert result["tag_read"] == pytest.approx(1, abs=0.01)
+    assert result["t_done"] == pytest.approx(T_START + 17 * T_CONV, abs=5e-9)
+
+
+def test_sequencer_timing(library, tmp_path):
+    edges = {
+        "reset_rise": T_START + 19 * T_CLK,
+        "reset_fall": T_START + 21 * T_CLK,
+        "transfer_rise": T_START + T_CONV + 12 * T_CLK,
+        "transfer_fall": T_START + T_CONV + 13 * T_CLK,
+        "window_rise": T_START + T_CONV + 12 * T_CLK,
+        "window_fall": T_START + T_CONV + 19 * T_CLK,
+    }
+    result = run_deck("sar_known.sp", tmp_path, list(edges))
+    for name, time in edges.items():
+        assert result[name] == pytest.approx(time + EDGE_DELAY, abs=1e-9), name
+
+
+def test_offset_search_inverted_answer(library, tmp_path):
+    # Every trial is kept when dout is inverted, so the search runs to full scale.
+    result = run_deck("sar_swapped.sp", tmp_path, ["threshold"])
+    assert result["threshold"] == pytest.approx(4095, abs=0.01)
+
+
+def test_ripple_search_follows_phase(library, tmp_path):
+    names = ["threshold_none", "threshold_0", "threshold_90", "threshold_180",
+             "threshold_270", "tag_none", "tag_0", "tag_270"]
+    result = run_deck("ripple_known.sp", tmp_path, names)
+    assert result["threshold_none"] == pytest.approx(523, abs=1)
+    for index, phase in enumerate((0, 90, 180, 270)):
+        assert result[f"threshold_{phase}"] == pytest.approx(523 + 20 * index, abs=5)
+    assert result["tag_none"] == pytest.approx(1, abs=0.01)
+    assert result["tag_0"] == pytest.approx(2, abs=0.01)
+    assert result["tag_270"] == pytest.approx(5, abs=0.01)
+
+
+# CHANNEL PATTERN
+
+PATTERN = ["t_done", "error_count", "scored_count", "col_before", "col_event", "col_after"]
+
+
+def test_pattern_correct_answers(library, tmp_path):
+    result = run_deck("pattern_ok.sp", tmp_path, PATTERN)
+    assert result["error_count"] == pytest.approx(0, abs=0.01)
+    assert result["scored_count"] == pytest.approx(100, abs=0.01)
+    assert result["col_before"] == pytest.approx(300, abs=0.01)
+    assert result["col_event"] == pytest.approx(20000, abs=0.01)
+    assert result["col_after"] == pytest.approx(300, abs=0.01)
+    assert result["t_done"] == pytest.approx(T_START + 105 * T_CONV, abs=5e-9)
+
+
+def test_pattern_wrong_on_low_steps(library, tmp_path):
+    result = run_deck("pattern_wrong.sp", tmp_path, PATTERN)
+    assert result["error_count"] == pytest.approx(50, abs=0.01)
+    assert result["scored_count"] == pytest.approx(100, abs=0.01)
+
+
+# WAKE-UP PATTERN
+
+def test_wake_pattern_across_power_down(library, tmp_path):
+    codes = [f"col_run{k}" for k in range(6)]
+    codes += [f"col_{kind}{k}" for k in range(3) for kind in ("wake", "score")]
+    names = codes + ["gap_reset_min", "gap_transfer_max", "gap_window_max",
+                     "wake_window_rise", "wake_reset_rise", "wake_reset_fall",
+                     "ref_min", "ref_max", "stat_max"]
+    result = run_deck("wake_pattern.sp", tmp_path, names)
+
+    # The conversion cut short by power-down is counted, so the pattern goes on with 700 uV.
+    for k, amplitude in enumerate((700, 300, 700, 300, 700, 300)):
+        assert result[f"col_run{k}"] == pytest.approx(amplitude, abs=0.01), k
+    for k, amplitude in enumerate((700, 300, 700)):
+        assert result[f"col_wake{k}"] == pytest.approx(amplitude, abs=0.01), k
+        assert result[f"col_score{k}"] == pytest.approx(amplitude, abs=0.01), k
+
+    assert result["gap_reset_min"] == pytest.approx(1, abs=0.01)
+    assert result["gap_transfer_max"] == pytest.approx(0, abs=0.01)
+    assert result["gap_window_max"] == pytest.approx(0, abs=0.01)
+
+    t_wake = T_START + 26 * T_CONV + 7 * T_CLK
+    edges = {
+        "wake_reset_fall": t_wake + T_CLK,
+        "wake_window_rise": t_wake + 12 * T_CLK,
+        "wake_reset_rise": t_wake + 19 * T_CLK,
+    }
+    for name, time in edges.items():
+        assert result[name] == pytest.approx(time + EDGE_DELAY, abs=1e-9), name
+
+    assert result["ref_min"] == pytest.approx(500, abs=0.01)
+    assert result["ref_max"] == pytest.approx(500, abs=0.01)
+    assert result["stat_max"] == pytest.approx(0, abs=0.01)
+
+
+# FAILURES MUST SHOW
+
+def test_missing_library_fails(library, tmp_path):
+    with pytest.raises(DeckError):
+        run_deck("sar_known.sp", tmp_path, ["threshold"],
+                 replace=[(str(LIBRARY), str(tmp_path / "absent" / "bench_ctl.so"))])
+
+
+def test_garbled_deck_fails(library, tmp_path):
+    with pytest.raises(DeckError):
+        run_deck("sar_known.sp", tmp_path, ["threshold"],
+                 replace=[("standin.inc", "standin_absent.inc")])
+
+
+def test_garbled_source_fails_build(tmp_path):
+    (tmp_path / "bench").mkdir()
+    shutil.copy(BUILD_SCRIPT, tmp_path / "bench")
+    text = SOURCE.read_text().replace("endmodule", "")
+    (tmp_path / "bench" / "bench_ctl.sv").write_text(text)
+    proc = subprocess.run(["bash", "bench/build_bench_ctl.sh"], cwd=tmp_path,
+                          env=dict(os.environ, HOME=str(tmp_path)),
+                          capture_output=True, text=True, timeout=600)
+    assert proc.returncode != 0
+    assert not (tmp_path / "build" / "bench_ctl" / "bench_ctl.so").exists()
+
+
+# BENCH MODELS
+
+def test_pixel_gain(tmp_path):
+    names = [f"{side}_{k}" for k in range(1, 6) for side in ("before", "after")]
+    result = run_deck("pixel_gain.sp", tmp_path, names)
+    droop = result["before_1"] - result["after_1"]
+    for k, amplitude in zip(range(2, 6), (300e-6, 700e-6, 4e-3, 20e-3)):
+        step = result[f"before_{k}"] - result[f"after_{k}"] - droop
+        assert step == pytest.approx(amplitude, rel=0.02), amplitude
+
+
+def test_bias_source(tmp_path):
+    result = run_deck("bias_source.sp", tmp_path, ["load_current", "open_level"])
+    assert result["load_current"] == pytest.approx(1e-6, rel=0.02)
+    assert result["open_level"] > 1.15
+
+
+def test_ripple_phase(tmp_path):
+    names = ["off_pp", "phase0_pp", "phase0_rise", "phase90_rise", "phase270_rise"]
+    result = run_deck("ripple_phase.sp", tmp_path, names)
+    period = T_CONV / 43
+    assert result["off_pp"] < 1e-6
+    assert result["phase0_pp"] == pytest.approx(30e-3, rel=0.01)
+    for name, quarter in (("phase0_rise", 0), ("phase90_rise", 1), ("phase270_rise", 3)):
+        cycles = (result[name] - 1e-9 - 200e-9) / period
+        assert cycles - round(cycles - quarter / 4) == pytest.approx(quarter / 4, abs=0.01), name
