@@ -23,7 +23,7 @@ btemp kelvin 0 v = temper + 273.15
 * Each probe puts a known charge on one node of conversion 8 in a cycle where the node and its
 * neighbours float. Conversion 8 is spoilt by it and is used for nothing else.
 .param q_g1=13f q_g2=3f q_o1=11f q_g3=0.5f q_o2=0.8f q_g4=0.2f q_o3=0.25f q_o4=0.2f
-.param c_g1={t_last+24*tclk+14n} c_g2={t_last+12*tclk+14n} c_o1={t_last+13*tclk+14n}
+.param c_g1={t_last+11*tclk+14n} c_g2={t_last+12*tclk+14n} c_o1={t_last+13*tclk+14n}
 .param c_g3={t_last+14*tclk+14n} c_o2={t_last+15*tclk+14n} c_g4={t_last+16*tclk+14n}
 .param c_o3={t_last+17*tclk+14n} c_o4={t_last+20*tclk+14n}
 iprobe_g1 0 xdut.g1p pwl(0 0 {c_g1} 0 {c_g1+1n} {q_g1/4n} {c_g1+4n} {q_g1/4n} {c_g1+5n} 0)
@@ -65,8 +65,10 @@ save v(xdut.g1p) v(xdut.g1n) v(xdut.xcascade.xs1.s) v(xdut.xcascade.o1p) v(xdut.
 save v(xdut.xcascade.g2p) v(xdut.xcascade.g2n) v(xdut.xcascade.xs2.s) v(xdut.xcascade.o2p) v(xdut.xcascade.o2n)
 save v(xdut.xcascade.g3p) v(xdut.xcascade.g3n) v(xdut.xcascade.xs3.s) v(xdut.xcascade.o3p) v(xdut.xcascade.o3n)
 save v(xdut.xcascade.g4p) v(xdut.xcascade.g4n) v(xdut.xcascade.xs4.s) v(xdut.outp) v(xdut.outn)
+* The operating point of the whole channel fails to converge at ss, so the transient starts
+* from zero with rst_n asserted and the wake-up stretch and warm-up conversions settle it.
 let t_stop = t_last + 31*tclk
-tran 1n $&t_stop
+tran 1n $&t_stop uic
 set failed = 0
 
 * CONVERSIONS
@@ -131,22 +133,23 @@ end
 
 * GATE NODE CAPACITANCE
 * The column recovers slowly from the probe on g1p, so the gate charge is solved for the total
-* capacitance and the input capacitor from two instants. Conversion 7 at the same instants is
-* the baseline, which removes the settling of the column after the pixel reset.
-let shift = t_c - t_b
-let t_probe = t_last + 24*tclk + 12n
+* capacitance and the input capacitor from two instants. Conversion 6 carries the same input
+* as conversion 8 and is the baseline at the same instants, which removes the settling of the
+* column and the pixel transfer.
+let shift = t_c - t_a
+let t_probe = t_last + 11*tclk + 12n
 let t_base = t_probe - shift
 meas tran gate_before find v(xdut.g1p) at=$&t_probe
 meas tran gate_before_base find v(xdut.g1p) at=$&t_base
 meas tran col_before find v(col) at=$&t_probe
 meas tran col_before_base find v(col) at=$&t_base
-let t_probe = t_last + 24*tclk + 20n
+let t_probe = t_last + 11*tclk + 20n
 let t_base = t_probe - shift
 meas tran gate_early find v(xdut.g1p) at=$&t_probe
 meas tran gate_early_base find v(xdut.g1p) at=$&t_base
 meas tran col_early find v(col) at=$&t_probe
 meas tran col_early_base find v(col) at=$&t_base
-let t_probe = t_last + 24*tclk + 6*tclk + 20n
+let t_probe = t_last + 11*tclk + 4*tclk - 2n
 let t_base = t_probe - shift
 meas tran gate_late find v(xdut.g1p) at=$&t_probe
 meas tran gate_late_base find v(xdut.g1p) at=$&t_base

@@ -35,15 +35,16 @@ part of the build that will cover it.
    * - 3
      - Pixel reset inside the CTA reset leaves 1.1 mV on the column at cycle 8.
      - blocks decisions
-     - The pixel is reset in cycles 19 and 20, once stage 1 is frozen, and the column has until
-       the stage-1 diode opens at cycle 11 to settle.
+     - The pixel is reset in cycles 19 and 20, once stage 1 is frozen. Stage 1 is pre-reset in
+       the same two cycles and its diode settles from cycle 21 to cycle 10 of the next
+       conversion, so the column has 22 cycles to settle before the diode opens.
      - channel bench with reset feedthrough
    * - 4
      - A diode reset keeps 5 to 15 % of the previous state, so a 20-electron event spoils the
        next conversion.
      - blocks decisions
-     - Pre-reset of every stage: the two gates of each stage are equalised and pulled up by a few
-       nUT before the diode settle.
+     - Pre-reset of every stage: the two gates of each stage are equalised and pulled up before
+       the diode settle, so each settle starts from the same point above the transfer point.
      - channel bench with one 20-electron event
    * - 5
      - Noise is about 113 uV at ff and 85 C with Cb = 2 pF, and .noise cannot show the transfer term.
@@ -60,9 +61,9 @@ part of the build that will cover it.
      - With the sink off in power-down the column floats up, and the first correct bit comes at
        conversion 3 or 4 after wake-up.
      - blocks wake-up
-     - Pre-reset erases the power-down state, and the sequencer holds the sink on for a fixed
-       stretch before the first conversion.
-     - not yet: wakeup bench
+     - The sequencer holds a fixed stretch of 16 cycles with the sink on and every stage's gates
+       equalised and pulled up with their diodes closed, then converts at once.
+     - wakeup bench
    * - 8
      - A conversion started from the DC operating point has no stage-1 gain, so a bisection over
        single conversions measures the latch.
@@ -102,9 +103,10 @@ part of the build that will cover it.
    * - R2
      - Column settling leaves out Cb, so a pixel reset late in the conversion leaves about 0.9 mV.
      - blocks decisions
-     - The pixel reset moves to cycles 19 and 20, after stage 1 is frozen, which gives the column
-       more than 20 cycles before the stage-1 diode opens.
-     - channel bench with reset feedthrough; not yet: wakeup bench for the power-down case
+     - The pixel reset moves to cycles 19 and 20, after stage 1 is frozen, and the stage-1 diode
+       settles for 22 cycles after it. After power-down the sequencer holds 16 cycles with the
+       sink on and every stage pre-reset before the first conversion.
+     - channel bench with reset feedthrough; wakeup bench
    * - R3
      - Stages 2 to 4 are kicked below vss, where the source switch conducts and the freeze fails.
      - blocks decisions at ff

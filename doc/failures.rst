@@ -65,3 +65,49 @@ bench at ff).
 
 Fix: the precharge is off in power-down. The outputs float and are precharged again in cycle 0
 of the first conversion. The same bench then read 16.8 nA at ff.
+
+First conversions wrong after reset
+-----------------------------------
+
+The first channel runs read every bit as 1 for the first six to seven conversions. The stage-1
+pre-reset pulled the gates up in cycles 0 and 1, and through the 4 pF input capacitors it kicked
+the column up by up to 200 mV. The column can only come down at the sink current (2 uA into 6 pF),
+so it was still moving while the stage-1 diode settled, and the stored gate difference decayed
+only about fourfold a conversion from -117 mV (short channel runs of 12 conversions at tt).
+
+Fix: stage 1 is pre-reset in cycles 19 and 20 together with the pixel reset, and its diode
+settles from cycle 21 to cycle 10 of the next conversion, so the column has settled when the
+diode opens. The wake-up stretch pre-reset every stage with its diode closed. The bench's
+reference column got a column sink of its own that follows the channel's sink enable, as a column
+of the same array would. With these changes the stored difference was under 0.2 mV from the
+fourth conversion on, and the bits were right from the fifth.
+
+Event memory at ss and ff
+-------------------------
+
+At ss and at ff the channel bench reads the 700 uV step two conversions after the 20-electron
+event as 0, while the step right after the event (300 uV) and every other step are right. So the
+event leaves more than the 200 uV margin behind for at least two conversions, far above the
+memory budget of 10 uV. At tt all 100 bits are right. The cause is not found yet; the candidates
+are the parked sources of stages 2 to 4, which recover in log time after a stage saturates, and
+the charge of the inner drain nodes, which is shared onto the gates when the diodes close.
+
+Bench and simulator failures
+----------------------------
+
+These cost time but were not faults of the circuit.
+
+- Two d_cosim instances in one deck crashed ngspice when both asked for the same irreversible
+  place. The bench controller now takes place 2.
+- With that fixed, the bench controller read the sequencer's outputs: ngspice opens every d_cosim
+  library with RTLD_GLOBAL and every vlnggen build defines the same Verilator classes. Both
+  libraries are now relinked so that they export Cosim_setup alone (scripts/cosim_relink.sh).
+- The full channel bench stopped with "timestep too small" at 19.2 us with method=gear and
+  reltol=1e-3, and at 25.6 us with method=trap at the same tolerance. The stop is repeatable for a
+  given deck and moves with any change, which points at the event handling of the two d_cosim
+  models rather than at one device. With reltol=5e-4 the trapezoidal runs of the channel bench
+  went through at tt, ss and ff, and that is what the configuration uses; gear at 5e-4 still
+  stopped at ff. The noise bench still stops at ss.
+- XSPICE sets trtol to 1 in any deck with a bridge, and a pulse clock sets four breakpoints a
+  period. The configuration sets xtrtol=7 and the benches use a sine clock, which together cut the
+  CPU time of a conversion by about half.

@@ -1,0 +1,4 @@
+CPU time of CI
+==============
+
+RUNTIME_BODY

@@ -40,7 +40,34 @@ SystemVerilog sequencer makes the phases from the row clock.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (hand-written netlists with estimated wire loads),
+simulated by `signoff sim signoff/poira.toml BENCH --corner C` on this configuration; CI measures
+the same rows again with `signoff run`. Nothing is drawn or extracted yet, and no mismatch
+sample has run in CI.
+
+| Row (specification) | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| function_tt, bits wrong of 100 | 0 | 0 | | | met |
+| decisions, bits wrong of 100 | 0 | 0 | 1 | 1 | missed at ss and ff, open |
+| active_power | 3 uW at tt | 2.42 uW | (1.76) | (3.21) | met |
+| powerdown, vdd + ibias + col + ref | 20 nA | 1.18 nA | 0.80 nA | 17.3 nA | met |
+| wakeup | 2.6 us | WAKE_TT | WAKE_SS | WAKE_FF | WAKE_STATUS |
+| noise, estimate | 100 uVrms | 141 | bench stops | 161 | missed, open |
+| offset, mean + 3 sigma | 150 uV | | | | bench runs in `make mc`, open |
+| ripple | 100 uV | | | | bench runs in `make mc`, open |
+| decisions at 1.3 MS/s (stretch) | 0 | | | | bench runs outside CI |
+| model, sequencer bench and flow | | | | | not built yet |
+
+The channel bench also prints the latch-input common mode and the gain of each stage, taken
+between a 0.7 and a 0.3 mV conversion (stage 4 is compressed at that input):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| cm_latch_v (lowest of 100) | 0.71 V | 0.60 V | 0.60 V |
+| stage gains 1 to 4 | 4.4, 8.0, 8.6, 6.6 | 4.1, 7.5, 8.6, 6.5 | 4.2, 8.0, 7.3, 7.0 |
+
+Open items, with their reasons, are listed in `signoff/pending`, and the design failures met so
+far in `doc/failures.rst`.
 
 ## Running it
 
@@ -52,8 +79,15 @@ items, `signoff/pending`, which CI prints.
     make sim CORNER=tt TEMP=27     # the channel bench at one corner: the 100 bits and the errors
     make check                     # what CI runs: builds, pytest, signoff run on every configuration
 
-`make mc CORNER=ff` runs the offset and ripple benches with their mismatch samples. The targets
-`layout`, `pex`, `model`, `seq` and `datasheet` are not built yet and say so.
+`make mc CORNER=ff` runs the offset and ripple benches with their mismatch samples, and
+`signoff sim bench/mc.toml channel_fast --corner tt` the channel at 1.3 MS/s; these do not fit
+the CI time yet. The targets `layout`, `pex`, `model`, `seq` and `datasheet` are not built yet
+and say so.
+
+The benches need ngspice 45 with d_cosim. Both co-simulated models are relinked to export only
+their entry point, because ngspice loads every d_cosim library into one symbol space, and the
+bench controller takes irreversible place 2, because two instances at the same place crash
+ngspice.
 
 ## Layout of the repository
 
