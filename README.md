@@ -51,11 +51,11 @@ sample has run in CI.
 | decisions, bits wrong of 100 | 0 | 0 | 1 | 1 | missed at ss and ff, open |
 | active_power | 3 uW at tt | 2.42 uW | (1.76) | (3.21) | met |
 | powerdown, vdd + ibias + col + ref | 20 nA | 1.18 nA | 0.80 nA | 17.3 nA | met |
-| wakeup | 2.6 us | WAKE_TT | WAKE_SS | WAKE_FF | WAKE_STATUS |
+| wakeup, worst of eight releases | 2.6 us | 2.04 us | 2.04 us | 2.04 us | met |
 | noise, estimate | 100 uVrms | 141 | bench stops | 161 | missed, open |
 | offset, mean + 3 sigma | 150 uV | | | | bench runs in `make mc`, open |
 | ripple | 100 uV | | | | bench runs in `make mc`, open |
-| decisions at 1.3 MS/s (stretch) | 0 | | | | bench runs outside CI |
+| decisions at 1.3 MS/s (stretch) | 0 | 1 | bench stops | 1 | missed; bench runs outside CI |
 | model, sequencer bench and flow | | | | | not built yet |
 
 The channel bench also prints the latch-input common mode and the gain of each stage, taken
