@@ -99,7 +99,8 @@ part of the build that will cover it.
      - In power-down the sink disconnects its ibias diode as well as its output devices. The
        powerdown bench sums the vdd, ibias and col currents with the pixel powered and the bias
        source left on.
-     - powerdown bench, planted fault sink_gate_pd
+     - powerdown bench; the planted fault sink_gate_pd is not caught, because the sink's footers
+       keep it off when only its gate line is left tied (open in signoff/pending)
    * - R2
      - Column settling leaves out Cb, so a pixel reset late in the conversion leaves about 0.9 mV.
      - blocks decisions
