@@ -35,9 +35,10 @@ part of the build that will cover it.
    * - 3
      - Pixel reset inside the CTA reset leaves 1.1 mV on the column at cycle 8.
      - blocks decisions
-     - The pixel is reset in cycles 19 and 20, once stage 1 is frozen. Stage 1 is pre-reset in
-       the same two cycles and its diode settles from cycle 21 to cycle 10 of the next
-       conversion, so the column has 22 cycles to settle before the diode opens.
+     - The pixel is reset in cycles 19 and 20, once stage 1 is frozen. Stage 1 is pre-reset
+       from cycle 19, its gates stay equalised to cycle 23, and its diode settles from cycle 24
+       to cycle 10 of the next conversion, so the column has 24 cycles to settle before the
+       diode opens.
      - channel bench with reset feedthrough
    * - 4
      - A diode reset keeps 5 to 15 % of the previous state, so a 20-electron event spoils the
@@ -105,7 +106,7 @@ part of the build that will cover it.
      - Column settling leaves out Cb, so a pixel reset late in the conversion leaves about 0.9 mV.
      - blocks decisions
      - The pixel reset moves to cycles 19 and 20, after stage 1 is frozen, and the stage-1 diode
-       settles for 22 cycles after it. After power-down the sequencer holds 16 cycles with the
+       settles for 19 cycles after the gates are released from the equaliser. After power-down the sequencer holds 16 cycles with the
        sink on and every stage pre-reset before the first conversion.
      - channel bench with reset feedthrough; wakeup bench
    * - R3

@@ -75,9 +75,9 @@ the column up by up to 200 mV. The column can only come down at the sink current
 so it was still moving while the stage-1 diode settled, and the stored gate difference decayed
 only about fourfold a conversion from -117 mV (short channel runs of 12 conversions at tt).
 
-Fix: stage 1 is pre-reset in cycles 19 and 20 together with the pixel reset, and its diode
-settles from cycle 21 to cycle 10 of the next conversion, so the column has settled when the
-diode opens. The wake-up stretch pre-reset every stage with its diode closed. The bench's
+Fix: stage 1 is pre-reset from cycle 19 together with the pixel reset, and its diode settles
+from cycle 21 (cycle 24 since the fix below) to cycle 10 of the next conversion, so the column
+has settled when the diode opens. The wake-up stretch pre-reset every stage with its diode closed. The bench's
 reference column got a column sink of its own that follows the channel's sink enable, as a column
 of the same array would. With these changes the stored difference was under 0.2 mV from the
 fourth conversion on, and the bits were right from the fifth.
@@ -85,12 +85,18 @@ fourth conversion on, and the bits were right from the fifth.
 Event memory at ss and ff
 -------------------------
 
-At ss and at ff the channel bench reads the 700 uV step two conversions after the 20-electron
-event as 0, while the step right after the event (300 uV) and every other step are right. So the
-event leaves more than the 200 uV margin behind for at least two conversions, far above the
-memory budget of 10 uV. At tt all 100 bits are right. The cause is not found yet; the candidates
-are the parked sources of stages 2 to 4, which recover in log time after a stage saturates, and
-the charge of the inner drain nodes, which is shared onto the gates when the diodes close.
+At ss and at ff the channel bench read the 700 uV step two conversions after the 20-electron
+event as 0, while every other step was right (channel bench at ss and ff, before the fix). A
+scratch run at ff with the event moved to conversion 8 showed the memory in stage 1 alone: the
+stored gate difference was 1.6 mV one conversion after the event and 0.13 mV two conversions
+after it, while stages 2 to 4 stored none. The stage-1 equaliser opened at cycle 21, while the
+column was still returning from the pixel reset, and a diode settling in log time follows only
+part of a move made while it settles.
+
+Fix: the stage-1 gates stay equalised to cycle 23 and the diode settles from cycle 24. In the same
+scratch run the stored difference fell to 0.99 mV and 27 uV, and the channel bench read every bit
+right at tt, ss and ff. The memory budget of 10 uV is still not met one conversion after an
+event, which the bench's pattern (a 300 uV step after the event) does not expose.
 
 Bench and simulator failures
 ----------------------------

@@ -65,17 +65,18 @@ module poira_seq (
         between = cycle >= first && cycle <= last;
     endfunction
 
-    // Stage 1 is pre-reset in cycles 19 and 20, with the pixel reset and right after
-    // its own freeze, and its diode settles from cycle 21 to cycle 10 of the next
-    // conversion, so the column kicked by the pre-reset has settled when it opens.
+    // Stage 1 is pre-reset from cycle 19, with the pixel reset and right after its
+    // own freeze. Its gates stay equalised until the column has returned from the
+    // pixel reset (cycle 23), and its diode settles from cycle 24 to cycle 10 of the
+    // next conversion, so the column kicked by the pre-reset has settled when it opens.
     function automatic logic [31:0] table_row(input logic [4:0] cycle);
         logic [31:0] row;
         row          = '0;
         row[EQ]      = between(cycle, 0, 1);
         row[PUP]     = between(cycle, 0, 0);
-        row[EQ1]     = between(cycle, 19, 20);
+        row[EQ1]     = between(cycle, 19, 23);
         row[PUP1]    = between(cycle, 19, 19);
-        row[DIO1]    = between(cycle, 0, 10) | between(cycle, 21, 31);
+        row[DIO1]    = between(cycle, 0, 10) | between(cycle, 24, 31);
         row[DIO2]    = between(cycle, 2, 11);
         row[DIO3]    = between(cycle, 2, 13);
         row[DIO4]    = between(cycle, 2, 15);

@@ -48,14 +48,14 @@ sample has run in CI.
 | Row (specification) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | function_tt, bits wrong of 100 | 0 | 0 | | | met |
-| decisions, bits wrong of 100 | 0 | 0 | 1 | 1 | missed at ss and ff, open |
-| active_power | 3 uW at tt | 2.42 uW | (1.76) | (3.21) | met |
+| decisions, bits wrong of 100 | 0 | 0 | 0 | 0 | met |
+| active_power | 3 uW at tt | 2.43 uW | (1.80) | (3.28) | met |
 | powerdown, vdd + ibias + col + ref | 20 nA | 1.18 nA | 0.80 nA | 17.3 nA | met |
 | wakeup, worst of eight releases | 2.6 us | 2.04 us | 2.04 us | 2.04 us | met |
-| noise, estimate | 100 uVrms | 141 | bench stops | 161 | missed, open |
+| noise, estimate | 100 uVrms | 140 | 135 | 159 | missed, open |
 | offset, mean + 3 sigma | 150 uV | | | | bench runs in `make mc`, open |
 | ripple | 100 uV | | | | bench runs in `make mc`, open |
-| decisions at 1.3 MS/s (stretch) | 0 | 1 | bench stops | 1 | missed; bench runs outside CI |
+| decisions at 1.3 MS/s (stretch) | 0 | | | | bench runs outside CI, not run on this sequencer |
 | model, sequencer bench and flow | | | | | not built yet |
 
 The channel bench also prints the latch-input common mode and the gain of each stage, taken
@@ -63,8 +63,8 @@ between a 0.7 and a 0.3 mV conversion (stage 4 is compressed at that input):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| cm_latch_v (lowest of 100) | 0.71 V | 0.60 V | 0.60 V |
-| stage gains 1 to 4 | 4.4, 8.0, 8.6, 6.6 | 4.1, 7.5, 8.6, 6.5 | 4.2, 8.0, 7.3, 7.0 |
+| cm_latch_v (lowest of 100) | 0.63 V | 0.63 V | 0.61 V |
+| stage gains 1 to 4 | 4.7, 8.1, 8.7, 6.5 | 4.4, 7.6, 8.7, 6.3 | 4.6, 8.0, 7.4, 6.2 |
 
 Open items, with their reasons, are listed in `signoff/pending`, and the design failures met so
 far in `doc/failures.rst`.
