@@ -1,8 +1,8 @@
 CPU time of CI
 ==============
 
-The figures are from the CI run of `.ci/run` on a clean clone of the commit that added the open
-rows to `signoff/pending`, on a machine with 8 cores. Every ngspice run is single-threaded and
+The figures are from the CI run of `.ci/run` on a clean clone of the commit that holds the
+stage-1 equaliser to cycle 23, on a machine with 8 cores. Every ngspice run is single-threaded and
 had a core of its own, so its wall time is its CPU time.
 
 .. list-table::
@@ -13,24 +13,24 @@ had a core of its own, so its wall time is its CPU time.
      - Seconds each
    * - channel (tt, ss, ff)
      - 3
-     - 972
+     - 887 to 918
    * - wakeup (tt, ss, ff)
      - 3
-     - 805 to 829
-   * - noise (tt, ss, ff; ss stops early)
+     - 742 to 785
+   * - noise (tt, ss, ff)
      - 3
-     - 139 to 162
+     - 149 to 158
    * - powerdown (tt, ss, ff)
      - 3
-     - 43 to 50
+     - 41 to 47
    * - planted fault sink_gate_pd (powerdown at three corners)
      - 1
-     - 54 for the three
-   * - pytest of the bench controller and the make arguments
+     - 46 for the three
+   * - pytest (bench controller, channel scoring, make arguments)
      - 1
-     - 7
+     - 10
 
-The whole run took 17 min 45 s of wall time and 102 min of CPU, builds included.
+The whole run took 16 min 41 s of wall time and 96 min of CPU, builds included.
 
 A conversion of the whole channel costs about 9 s of CPU. Most of it is the evaluation of about
 250 PSP transistors, so the trapezoidal method at reltol=5e-4, xtrtol=7 and a sine clock are what

@@ -50,7 +50,7 @@ sample has run in CI.
 | function_tt, bits wrong of 100 | 0 | 0 | | | met |
 | decisions, bits wrong of 100 | 0 | 0 | 0 | 0 | met |
 | active_power | 3 uW at tt | 2.43 uW | (1.80) | (3.28) | met |
-| powerdown, vdd + ibias + col + ref | 20 nA | 1.18 nA | 0.80 nA | 17.3 nA | met |
+| powerdown, vdd + ibias + col + ref | 20 nA | 1.19 nA | 0.81 nA | 17.3 nA | met |
 | wakeup, worst of eight releases | 2.6 us | 2.04 us | 2.04 us | 2.04 us | met |
 | noise, estimate | 100 uVrms | 140 | 135 | 159 | missed, open |
 | offset, mean + 3 sigma | 150 uV | | | | bench runs in `make mc`, open |
