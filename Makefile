@@ -21,8 +21,7 @@ build/bench_ctl/.built: bench/bench_ctl.sv bench/build_bench_ctl.sh
 
 # DESIGN RUNS
 sim: build
-	@bash scripts/check_args.sh "$(CORNER)" "$(TEMP)"
-	bash scripts/sim.sh $(CORNER) $(TEMP)
+	@bash scripts/sim.sh "$(CORNER)" "$(TEMP)"
 
 mc: build
 	@bash scripts/check_args.sh "$(CORNER)" ""
