@@ -42,6 +42,40 @@ xflop decision xfer_p xfer_n dout vdd vss psff
 xsink ibias col sink_p sink_n vdd vss column_sink
 
 * WIRE LOAD ESTIMATE
+cw_eq1_p eq1_p vss 10f
+cw_pup1_n pup1_n vss 10f
+cw_dio1_p dio1_p vss 10f
+cw_prc1_n prc1_n vss 10f
+cw_src1_p src1_p vss 10f
+cw_kick1_p kick1_p vss 10f
+cw_drn1_n drn1_n vss 10f
+cw_eq_n eq_n vss 10f
+cw_pup_n pup_n vss 10f
+cw_dio2_n dio2_n vss 5f
+cw_prc2_n prc2_n vss 5f
+cw_srp2_n srp2_n vss 5f
+cw_flw2_p flw2_p vss 5f
+cw_kick2_p kick2_p vss 5f
+cw_drn2_n drn2_n vss 5f
+cw_dio3_n dio3_n vss 5f
+cw_prc3_n prc3_n vss 5f
+cw_srp3_n srp3_n vss 5f
+cw_flw3_p flw3_p vss 5f
+cw_kick3_p kick3_p vss 5f
+cw_drn3_n drn3_n vss 5f
+cw_dio4_n dio4_n vss 5f
+cw_prc4_n prc4_n vss 5f
+cw_srp4_n srp4_n vss 5f
+cw_flw4_p flw4_p vss 5f
+cw_kick4_p kick4_p vss 5f
+cw_drn4_n drn4_n vss 5f
+cw_lat_p lat_p vss 3f
+cw_xfer_p xfer_p vss 3f
+cw_xfer_n xfer_n vss 3f
+cw_sink_p sink_p vss 10f
+cw_sink_n sink_n vss 10f
+cw_decision decision vss 2f
+cw_decision_n decision_n vss 2f
 cw_col col vss 20f
 cw_ref ref vss 20f
 cw_dout dout vss 5f

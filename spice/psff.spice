@@ -51,5 +51,27 @@ cw1 master vss 1f
 cw2 master_b vss 2f
 cw3 slave vss 1f
 cw4 slave_b vss 2f
+cw5 master_b_pu vss 0.2f
+cw6 master_b_pd1 vss 0.2f
+cw7 master_b_pd2 vss 0.2f
+cw8 master_b_pd3 vss 0.2f
+cw9 master_pd1 vss 0.2f
+cw10 master_pd2 vss 0.2f
+cw11 master_keep_pu vss 0.2f
+cw12 master_keep_pd1 vss 0.2f
+cw13 master_keep_pd2 vss 0.2f
+cw14 master_keep_pd3 vss 0.2f
+cw15 slave_b_pu vss 0.2f
+cw16 slave_b_pd1 vss 0.2f
+cw17 slave_b_pd2 vss 0.2f
+cw18 slave_b_pd3 vss 0.2f
+cw19 slave_pd1 vss 0.2f
+cw20 slave_pd2 vss 0.2f
+cw21 slave_keep_pu vss 0.2f
+cw22 slave_keep_pd1 vss 0.2f
+cw23 slave_keep_pd2 vss 0.2f
+cw24 slave_keep_pd3 vss 0.2f
+cw25 q_pd1 vss 0.2f
+cw26 q_pd2 vss 0.2f
 
 .ends psff

@@ -42,5 +42,10 @@ cw4 latch_p vss 2f
 cw5 latch_n vss 2f
 cw6 buffer_p vss 1f
 cw7 buffer_n vss 1f
+cw8 tail_mid vss 0.2f
+cw9 outp_mid1 vss 0.2f
+cw10 outp_mid2 vss 0.2f
+cw11 outn_mid1 vss 0.2f
+cw12 outn_mid2 vss 0.2f
 
 .ends strongarm
