@@ -4,36 +4,72 @@
 // kept at 32 bits or less. Both output ports are 32 bits wide because Verilator sorts ports by
 // C type, and ports of one type keep their declaration order (amp first, then stat).
 module bench_ctl (
-    input  logic [4:0]  in,   // {mode[1:0], dout, sync, clk}
+    input  logic [5:0]  in,   // {mode[2:0], dout, sync, clk}
     output logic [31:0] amp,  // {ref_amp, col_amp}
-    output logic [31:0] stat  // {result, 6'b0, tag[2:0], rip_phase[1:0], rip_en, done, ref_win, pix_tx, pix_rst}
+    output logic [31:0] stat  // {result, 3'b0, at_edge, kind[3:0], rip_phase[2:0], rip_en, done, ref_win, pix_tx, pix_rst}
 );
 
+  // MODES
+  localparam logic [2:0] MODE_CHANNEL = 3'd0;
+  localparam logic [2:0] MODE_OFFSET  = 3'd1;
+  localparam logic [2:0] MODE_RIPPLE  = 3'd2;  // ripple read from the latch inputs
+  localparam logic [2:0] MODE_WAKE    = 3'd3;
+  localparam logic [2:0] MODE_SEARCH  = 3'd4;  // ripple by full search
+  localparam logic [2:0] MODE_RANDOM  = 3'd5;
+
+  // CONVERSION KINDS
+  localparam logic [3:0] KIND_IDLE   = 4'd0;  // warm-up, and every conversion after done
+  localparam logic [3:0] KIND_COARSE = 4'd1;
+  localparam logic [3:0] KIND_HIGH   = 4'd2;
+  localparam logic [3:0] KIND_LOW    = 4'd3;
+  localparam logic [3:0] KIND_BASE   = 4'd4;
+  localparam logic [3:0] KIND_PHASE  = 4'd5;
+  localparam logic [3:0] KIND_SETTLE = 4'd6;
+  localparam logic [3:0] KIND_FINE   = 4'd7;
+  localparam logic [3:0] KIND_SCORED = 4'd8;
+
   // SCHEDULE
-  localparam logic [7:0] WARM_CONV    = 8'd5;
-  localparam logic [7:0] SCORED_CONV  = 8'd100;
-  localparam logic [7:0] EVENT_CONV   = 8'd56;   // scored conversion 51, a 700 uV slot
-  localparam logic [7:0] COARSE_CONV  = 8'd12;
-  localparam logic [7:0] RIPPLE_START = WARM_CONV + COARSE_CONV;
+  localparam logic [7:0] WARM_CONV   = 8'd5;
+  localparam logic [7:0] SCORED_CONV = 8'd100;
+  localparam logic [7:0] EVENT_CONV  = 8'd56;  // scored conversion 51, a 700 uV slot
+  localparam logic [3:0] LAST_SEARCH = 4'd8;   // search 0 without ripple, 1 to 8 at phases 0 to 7
 
   // AMPLITUDES IN UV
-  localparam logic signed [15:0] REF_UV   = 16'sd500;
-  localparam logic signed [15:0] LOW_UV   = 16'sd300;
-  localparam logic signed [15:0] HIGH_UV  = 16'sd700;
-  localparam logic signed [15:0] EVENT_UV = 16'sd20000;
-  localparam logic signed [15:0] FINE_LOW = -16'sd160;
-  localparam logic signed [15:0] FINE_LSB = 16'sd5;
+  localparam logic signed [15:0] REF_UV      = 16'sd500;
+  localparam logic signed [15:0] LOW_UV      = 16'sd300;
+  localparam logic signed [15:0] HIGH_UV     = 16'sd700;
+  localparam logic signed [15:0] EVENT_UV    = 16'sd20000;
+  localparam logic signed [15:0] ELECTRON_UV = 16'sd1000;
+  localparam logic signed [15:0] CHORD_UV    = 16'sd100;
+
+  // SEARCH SPANS
+  // Both searches run on col_amp - ref_amp. The coarse one takes 10 steps of 4 uV from
+  // -2048 uV, and the fine one 8 steps of 2 uV from 256 uV below the coarse threshold.
+  localparam logic signed [15:0] COARSE_LOW   = -16'sd2048;
+  localparam logic [1:0]         COARSE_SHIFT = 2'd2;
+  localparam logic [9:0]         COARSE_FIRST = 10'h200;
+  localparam logic signed [15:0] FINE_HALF    = 16'sd256;
+  localparam logic [1:0]         FINE_SHIFT   = 2'd1;
+  localparam logic [9:0]         FINE_FIRST   = 10'h080;
+
+  // PHOTON SEQUENCE
+  // floor(2^32 * P(n <= k)) for Poisson arrivals with a mean of one electron
+  localparam logic [31:0] POISSON_BOUNDS [9] = '{
+    32'h5e2d58d8, 32'hbc5ab1b1, 32'heb715e1d, 32'hfb239797, 32'hff1025f5,
+    32'hffd90f3b, 32'hfffa8b71, 32'hffff540c, 32'hffffed1f
+  };
+  localparam logic [31:0] SEED = 32'h9e3779b9;
 
   logic clk, sync, dout;
-  logic [1:0] mode;
+  logic [2:0] mode;
   assign {mode, dout, sync, clk} = in;
 
-  logic pix_rst, pix_tx, ref_win, done, rip_en;
-  logic [1:0] rip_phase;
-  logic [2:0] tag;
+  logic pix_rst, pix_tx, ref_win, done, rip_en, at_edge;
+  logic [2:0] rip_phase;
+  logic [3:0] kind;
   logic signed [15:0] col_amp, ref_amp, result;
   assign amp  = {ref_amp, col_amp};
-  assign stat = {result, 6'b0, tag, rip_phase, rip_en, done, ref_win, pix_tx, pix_rst};
+  assign stat = {result, 3'b0, at_edge, kind, rip_phase, rip_en, done, ref_win, pix_tx, pix_rst};
 
   // CYCLE COUNTER
   // sync is high in cycle 0, so it is first seen on the edge that starts cycle 1.
@@ -45,7 +81,7 @@ module bench_ctl (
 
   // In the wake-up pattern a missing sync means the channel was powered down. The lock is then
   // dropped, so the pixel is held in reset and the next sync restarts the timing as after rst_n.
-  assign sync_lost = mode == 2'd3 && locked && cycle == 5'd0 && !sync;
+  assign sync_lost = mode == MODE_WAKE && locked && cycle == 5'd0 && !sync;
 
   // dout of a conversion changes at the end of its cycle 30 and holds until the end of cycle 30
   // of the next one. It is therefore read on the edge that closes cycle 31, where it belongs to
@@ -55,22 +91,45 @@ module bench_ctl (
   assign boundary = locked && cycle == 5'd31;
 
   // SEARCH STATE
-  logic [7:0]  conv;         // conversion that is running
-  logic [11:0] code, mask;
-  logic [5:0]  fine_code, fine_mask;
-  logic signed [15:0] threshold [5];
-  logic [2:0]  show;
+  logic [7:0]  conv;           // conversion that is running
+  logic [9:0]  code, mask, full;
+  logic [1:0]  shift;
+  logic signed [15:0] low;     // col_amp - ref_amp of code 0
+  logic signed [15:0] threshold;
+  logic        repeated;
+  logic [3:0]  search;
 
-  logic [11:0] code_next;
-  logic [5:0]  fine_code_next;
-  logic [4:0]  ripple_conv;  // 2 settling and 6 search conversions a phase
-  logic [1:0]  ripple_index;
-  logic [2:0]  ripple_step;
-  assign code_next      = dout ? code : code | mask;
-  assign fine_code_next = dout ? fine_code : fine_code | fine_mask;
-  assign ripple_conv    = conv[4:0] - RIPPLE_START[4:0];
-  assign ripple_index   = ripple_conv[4:3];
-  assign ripple_step    = ripple_conv[2:0];
+  logic [9:0]  code_next;
+  logic        last_step, edge_next;
+  logic signed [15:0] found;
+  assign code_next = dout ? code : code | mask;
+  assign last_step = mask == 10'd1;
+  assign edge_next = code_next == 10'd0 || code_next == full;
+
+  function automatic logic signed [15:0] trial(input logic [9:0] value);
+    return low + $signed({6'b0, value} << shift);
+  endfunction
+
+  // A result inside the span is the middle of its last step, and one at either end is that end.
+  assign found = edge_next ? trial(code_next) : trial(code_next) + $signed(16'd1 << (shift - 2'd1));
+
+  // SCORING
+  logic       scored_next;
+  logic [7:0] scored_count, error_count;
+  assign scored_next  = conv + 8'd1 >= WARM_CONV;
+  assign scored_count = result[15:8] + 8'd1;
+  assign error_count  = result[7:0] + {7'b0, dout != (col_amp > ref_amp)};
+
+  // PHOTON DRAW
+  // The whole word of the linear congruential generator is compared, so its weak low bits do
+  // not matter.
+  logic [31:0] rng, draw;
+  logic [3:0]  electrons;
+  always_comb begin
+    draw = rng * 32'd1664525 + 32'd1013904223;
+    electrons = 4'd0;
+    for (int k = 0; k < 9; k++) if (draw >= POISSON_BOUNDS[k]) electrons = 4'(k + 1);
+  end
 
   function automatic logic signed [15:0] pattern_amp(input logic [7:0] index);
     if (index == EVENT_CONV) return EVENT_UV;
@@ -79,10 +138,6 @@ module bench_ctl (
 
   function automatic logic signed [15:0] wake_amp(input logic [7:0] index);
     return index[0] ? LOW_UV : HIGH_UV;
-  endfunction
-
-  function automatic logic signed [15:0] fine_amp(input logic [5:0] fine);
-    return threshold[0] + FINE_LOW + FINE_LSB * $signed({10'b0, fine});
   endfunction
 
   initial begin
@@ -94,17 +149,21 @@ module bench_ctl (
     ref_win   = 1'b0;
     done      = 1'b0;
     rip_en    = 1'b0;
-    rip_phase = 2'd0;
-    tag       = 3'd0;
+    rip_phase = 3'd0;
+    kind      = KIND_IDLE;
+    at_edge   = 1'b0;
     col_amp   = 16'sd0;
     ref_amp   = REF_UV;
     result    = 16'sd0;
-    code      = 12'd0;
-    mask      = 12'd0;
-    fine_code = 6'd0;
-    fine_mask = 6'd0;
-    show      = 3'd0;
-    for (int i = 0; i < 5; i++) threshold[i] = 16'sd0;
+    code      = 10'd0;
+    mask      = 10'd0;
+    full      = 10'd0;
+    shift     = COARSE_SHIFT;
+    low       = COARSE_LOW;
+    threshold = 16'sd0;
+    repeated  = 1'b0;
+    search    = 4'd0;
+    rng       = SEED;
   end
 
   // PIXEL AND REFERENCE TIMING
@@ -120,88 +179,149 @@ module bench_ctl (
   // PER-CONVERSION UPDATE
   always_ff @(posedge clk) begin
     if (!locked) begin
-      if (mode == 2'd3) col_amp <= wake_amp(conv);
-      else              col_amp <= mode == 2'd0 ? pattern_amp(8'd0) : REF_UV;
-    end else if (boundary && done) begin
-      if (mode == 2'd2) begin
-        show   <= show == 3'd4 ? 3'd0 : show + 3'd1;
-        result <= threshold[show];
-        tag    <= show + 3'd1;
+      case (mode)
+        MODE_WAKE:    col_amp <= wake_amp(conv);
+        MODE_CHANNEL: col_amp <= pattern_amp(8'd0);
+        MODE_RANDOM:  col_amp <= 16'sd0;
+        default:      col_amp <= REF_UV;
+      endcase
+
+    end else if (boundary && mode == MODE_WAKE) begin
+      // WAKE-UP PATTERN
+      // conv counts every conversion whose sync was seen, including one cut short by pd.
+      conv    <= conv + 8'd1;
+      col_amp <= wake_amp(conv + 8'd1);
+
+    end else if (boundary && mode == MODE_RANDOM) begin
+      // PHOTON SEQUENCE
+      // The draws go on after done, so a long run shows the statistics of the sequence.
+      rng     <= draw;
+      col_amp <= ELECTRON_UV * $signed({12'b0, electrons});
+      if (!done) begin
+        conv <= conv + 8'd1;
+        kind <= scored_next ? KIND_SCORED : KIND_IDLE;
+        if (conv >= WARM_CONV) result <= {scored_count, error_count};
+        if (conv == WARM_CONV + SCORED_CONV - 8'd1) begin
+          done <= 1'b1;
+          kind <= KIND_IDLE;
+        end
       end
-    end else if (boundary) begin
+
+    end else if (boundary && mode == MODE_CHANNEL && !done) begin
+      // CHANNEL PATTERN
+      conv <= conv + 8'd1;
+      kind <= scored_next ? KIND_SCORED : KIND_IDLE;
+      if (conv >= WARM_CONV) result <= {scored_count, error_count};
+      if (conv == WARM_CONV + SCORED_CONV - 8'd1) begin
+        done    <= 1'b1;
+        kind    <= KIND_IDLE;
+        col_amp <= 16'sd0;
+      end else begin
+        col_amp <= pattern_amp(conv + 8'd1);
+      end
+
+    end else if (boundary && mode inside {MODE_OFFSET, MODE_RIPPLE, MODE_SEARCH} && !done) begin
       conv <= conv + 8'd1;
 
-      if (mode == 2'd3) begin
-        // WAKE-UP PATTERN
-        // conv counts every conversion whose sync was seen, including one cut short by pd.
-        col_amp <= wake_amp(conv + 8'd1);
-
-      end else if (mode == 2'd0) begin
-        // CHANNEL PATTERN
-        if (conv >= WARM_CONV) begin
-          result[15:8] <= result[15:8] + 8'd1;
-          if (dout != (col_amp > ref_amp)) result[7:0] <= result[7:0] + 8'd1;
-        end
-        if (conv == WARM_CONV + SCORED_CONV - 8'd1) begin
-          done    <= 1'b1;
-          col_amp <= 16'sd0;
-        end else begin
-          col_amp <= pattern_amp(conv + 8'd1);
-        end
-
-      end else if (conv < WARM_CONV - 8'd1) begin
-        col_amp <= REF_UV;
-
-      end else if (conv == WARM_CONV - 8'd1) begin
-        code    <= 12'd0;
-        mask    <= 12'h800;
-        col_amp <= 16'sh0800;
-
-      end else if (conv < RIPPLE_START) begin
-        // COARSE SEARCH
-        code <= code_next;
-        mask <= mask >> 1;
-        if (mask != 12'd1) begin
-          col_amp <= $signed({4'b0, code_next | (mask >> 1)});
-        end else begin
-          threshold[0] <= $signed({4'b0, code_next});
-          result       <= $signed({4'b0, code_next});
-          tag          <= 3'd1;
-          if (mode == 2'd1) begin
-            done    <= 1'b1;
-            col_amp <= 16'sd0;
-          end else begin
-            rip_en    <= 1'b1;
-            rip_phase <= 2'd0;
-            col_amp   <= $signed({4'b0, code_next});
+      case (kind)
+        KIND_IDLE: begin
+          // COARSE SEARCH START
+          if (conv == WARM_CONV - 8'd1) begin
+            kind    <= KIND_COARSE;
+            code    <= 10'd0;
+            mask    <= COARSE_FIRST;
+            full    <= (COARSE_FIRST << 1) - 10'd1;
+            shift   <= COARSE_SHIFT;
+            low     <= COARSE_LOW;
+            col_amp <= REF_UV + COARSE_LOW + $signed({6'b0, COARSE_FIRST} << COARSE_SHIFT);
           end
         end
 
-      end else if (ripple_step == 3'd1) begin
-        // RIPPLE SEARCH
-        fine_code <= 6'd0;
-        fine_mask <= 6'h20;
-        col_amp   <= fine_amp(6'h20);
+        KIND_COARSE, KIND_FINE: begin
+          // SEARCH STEP
+          code <= code_next;
+          mask <= mask >> 1;
+          if (!last_step) begin
+            col_amp <= REF_UV + trial(code_next | (mask >> 1));
+          end else begin
+            result  <= found;
+            at_edge <= edge_next;
+            if (kind == KIND_COARSE) threshold <= found;
 
-      end else if (ripple_step >= 3'd2) begin
-        fine_code <= fine_code_next;
-        fine_mask <= fine_mask >> 1;
-        if (fine_mask != 6'd1) begin
-          col_amp <= fine_amp(fine_code_next | (fine_mask >> 1));
-        end else begin
-          threshold[ripple_index + 3'd1] <= fine_amp(fine_code_next);
-          result <= fine_amp(fine_code_next);
-          tag    <= {1'b0, ripple_index} + 3'd2;
-          if (ripple_index == 2'd3) begin
+            if (kind == KIND_COARSE && mode == MODE_OFFSET) begin
+              done    <= 1'b1;
+              kind    <= KIND_IDLE;
+              col_amp <= REF_UV;
+            end else if (kind == KIND_COARSE && mode == MODE_RIPPLE) begin
+              kind     <= KIND_HIGH;
+              repeated <= 1'b0;
+              col_amp  <= REF_UV + found + CHORD_UV;
+            end else if (kind == KIND_COARSE) begin
+              kind    <= KIND_SETTLE;
+              search  <= 4'd0;
+              col_amp <= REF_UV + found;
+            end else if (search == LAST_SEARCH) begin
+              done    <= 1'b1;
+              kind    <= KIND_IDLE;
+              rip_en  <= 1'b0;
+              col_amp <= REF_UV;
+            end else begin
+              kind      <= KIND_SETTLE;
+              search    <= search + 4'd1;
+              rip_en    <= 1'b1;
+              rip_phase <= search[2:0];
+              col_amp   <= REF_UV + threshold;
+            end
+          end
+        end
+
+        KIND_HIGH, KIND_LOW, KIND_BASE: begin
+          // CHORD AND BASE, EACH READ ON THE SECOND OF TWO CONVERSIONS
+          repeated <= !repeated;
+          if (repeated) begin
+            case (kind)
+              KIND_HIGH: begin
+                kind    <= KIND_LOW;
+                col_amp <= REF_UV + threshold - CHORD_UV;
+              end
+              KIND_LOW: begin
+                kind    <= KIND_BASE;
+                col_amp <= REF_UV + threshold;
+              end
+              default: begin
+                kind      <= KIND_PHASE;
+                rip_en    <= 1'b1;
+                rip_phase <= 3'd0;
+              end
+            endcase
+          end
+        end
+
+        KIND_PHASE: begin
+          // RIPPLE PHASES
+          if (rip_phase != 3'd7) begin
+            rip_phase <= rip_phase + 3'd1;
+          end else begin
             done    <= 1'b1;
+            kind    <= KIND_IDLE;
             rip_en  <= 1'b0;
-            col_amp <= 16'sd0;
-          end else begin
-            rip_phase <= ripple_index + 2'd1;
-            col_amp   <= threshold[0];
+            col_amp <= REF_UV;
           end
         end
-      end
+
+        KIND_SETTLE: begin
+          // FINE SEARCH START
+          kind    <= KIND_FINE;
+          code    <= 10'd0;
+          mask    <= FINE_FIRST;
+          full    <= (FINE_FIRST << 1) - 10'd1;
+          shift   <= FINE_SHIFT;
+          low     <= threshold - FINE_HALF;
+          col_amp <= REF_UV + threshold - FINE_HALF + $signed({6'b0, FINE_FIRST} << FINE_SHIFT);
+        end
+
+        default: ;
+      endcase
     end
   end
 
