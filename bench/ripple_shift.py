@@ -1,0 +1,104 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+READINGS = "latch_inputs.txt"
+CHORD_UV = 100.0
+PHASES = 8
+NAMES = ["chord_high", "chord_low", "base"] + [f"phase{k}" for k in range(PHASES)]
+
+# A chord gain under 100 V/V means the cascade did not amplify the chord, or the readings were
+# taken at the wrong time.
+LEAST_GAIN = 100e-6  # V/uV
+
+
+class ReadoutError(ValueError):
+    pass
+
+
+def read_latch_inputs(path):
+    """The latch-input differences outp - outn (V) that the deck wrote, by name."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ReadoutError(f"no latch-input readings: {error}") from None
+
+    readings = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 or words[0] not in NAMES:
+            raise ReadoutError(f"unreadable line in {path}: {line!r}")
+        if words[0] in readings:
+            raise ReadoutError(f"{words[0]} is read twice in {path}")
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise ReadoutError(f"{words[0]} is not a number in {path}: {words[1]!r}") from None
+        if not math.isfinite(value):
+            raise ReadoutError(f"{words[0]} is not finite in {path}")
+        readings[words[0]] = value
+
+    missing = [name for name in NAMES if name not in readings]
+    if missing:
+        raise ReadoutError(f"missing latch-input readings in {path}: {', '.join(missing)}")
+    return readings
+
+
+def threshold_shifts(readings):
+    """Threshold shift (uV) at each ripple phase, with a flag where it lies beyond its chord.
+
+    A phase's change from the base is divided by the chord gain on its own side. The sign is
+    turned, so a shift is the threshold with ripple less the one without, as a search finds it.
+    """
+    base = readings["base"]
+    high_step = readings["chord_high"] - base
+    low_step = base - readings["chord_low"]
+    gain_high = high_step/CHORD_UV
+    gain_low = low_step/CHORD_UV
+    if gain_high*gain_low <= 0:
+        raise ReadoutError(f"the chord gains differ in sign: {1e6*gain_high:.4g} V/V above, {1e6*gain_low:.4g} V/V below")
+    if min(abs(gain_high), abs(gain_low)) < LEAST_GAIN:
+        raise ReadoutError(f"a chord gain is implausibly small: {1e6*gain_high:.4g} V/V above, {1e6*gain_low:.4g} V/V below")
+
+    shifts = []
+    for k in range(PHASES):
+        step = readings[f"phase{k}"] - base
+        if step/gain_high >= 0:
+            input_uv, beyond = step/gain_high, abs(step) > abs(high_step)
+        else:
+            input_uv, beyond = step/gain_low, abs(step) > abs(low_step)
+        shifts.append((-input_uv, beyond))
+    return gain_high, gain_low, shifts
+
+
+def worst_phase(shifts):
+    return max(range(len(shifts)), key=lambda k: abs(shifts[k][0]))
+
+
+def report(readings):
+    gain_high, gain_low, shifts = threshold_shifts(readings)
+    lines = [f"chord_gain_high = {1e6*gain_high:.6g}", f"chord_gain_low = {1e6*gain_low:.6g}"]
+    for k, (shift, beyond) in enumerate(shifts):
+        lines.append(f"phase{k}_shift_uv = {shift + 0.0:.6g}" + " beyond the chord, extrapolated"*beyond)
+    worst = worst_phase(shifts)
+    shift, beyond = shifts[worst]
+    lines.append(f"shift_uv = {abs(shift):.6g}" + f" at phase {worst}" + ", beyond the chord, extrapolated"*beyond)
+    return lines
+
+
+def main(argv):
+    path = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / READINGS
+    try:
+        lines = report(read_latch_inputs(path))
+    except ReadoutError as error:
+        print(f"Error: {error}")
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
