@@ -17,6 +17,7 @@ OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
 T_CLK = 40.69e-9
 T_CONV = 32 * T_CLK
 T_START = 4 * T_CLK  # first sync in standin.inc
+T_LOST = T_START + 7 * T_CONV + 10.75 * T_CLK  # a quarter cycle before edge 11 of conversion 7
 EDGE_DELAY = 1.6e-9  # d_cosim output delay plus half a bridge edge
 
 VALUE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+]?[0-9][0-9.eE+-]*)", re.MULTILINE)
@@ -33,12 +34,18 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def run_deck(name, run_dir, names, replace=()):
-    """Run a case deck in run_dir and return the named measurements."""
+def run_deck(name, run_dir, names, replace=(), params=None):
+    """Run a case deck in run_dir and return the named measurements.
+
+    params go on a .param line at the end of the deck, where they override the deck's own.
+    """
     text = (CASES / name).read_text()
     text = text.replace("$PDK_ROOT", str(PDK_ROOT)).replace("$ROOT", str(ROOT))
     for old, new in replace:
         text = text.replace(old, new)
+    if params:
+        line = ".param " + " ".join(f"{key}={value}" for key, value in params.items())
+        text = re.sub(r"(?m)^\.end\s*$", line + "\n.end", text)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "deck.sp").write_text(text)
     (run_dir / ".spiceinit").write_text(spiceinit())
@@ -75,14 +82,61 @@ def library():
 
 # OFFSET SEARCH
 
-def test_offset_search_finds_threshold(library, tmp_path):
-    result = run_deck("sar_known.sp", tmp_path, ["t_done", "threshold", "tag_read"])
-    assert abs(result["threshold"] - 523) <= 1
-    assert result["tag_read"] == pytest.approx(1, abs=0.01)
-    assert result["t_done"] == pytest.approx(T_START + 17 * T_CONV, abs=5e-9)
+def offset_due(threshold):
+    """Middle of the 4 uV step that holds a threshold inside the span."""
+    return -2048 + 4 * ((threshold + 2048) // 4) + 2
 
 
-def test_sequencer_timing(library, tmp_path):
+def log_of(run_dir):
+    return (run_dir / "deck.log").read_text()
+
+
+@pytest.mark.parametrize("threshold", [23.5, -37.5, 1999.5, -1500.5])
+def test_offset_search_either_side_of_zero(library, tmp_path, threshold):
+    result = run_deck("offset_standin.sp", tmp_path, ["offset_uv", "offset_at_edge", "t_done"],
+                      params={"cmp_offset": threshold})
+    assert result["offset_uv"] == offset_due(threshold)
+    assert abs(result["offset_uv"] - threshold) <= 2
+    assert result["offset_at_edge"] == 0
+    assert "out of range" not in log_of(tmp_path)
+    assert result["t_done"] == pytest.approx(T_START + 15 * T_CONV + EDGE_DELAY, abs=1e-9)
+
+
+@pytest.mark.parametrize("threshold, edge", [(2044.5, 2044), (2100, 2044), (-2046, -2048), (-2100, -2048)])
+def test_offset_search_beyond_span(library, tmp_path, threshold, edge):
+    result = run_deck("offset_standin.sp", tmp_path, ["offset_uv", "offset_at_edge"],
+                      params={"cmp_offset": threshold})
+    assert result["offset_uv"] == edge
+    assert result["offset_at_edge"] == 1
+    assert "offset search out of range" in log_of(tmp_path)
+
+
+def test_offset_search_swapped_dout(library, tmp_path):
+    # Every trial is dropped when dout is inverted, so the search ends at the low end of the span.
+    result = run_deck("offset_standin.sp", tmp_path, ["offset_uv", "offset_at_edge"],
+                      params={"cmp_offset": 23.5, "cmp_invert": 1})
+    assert result["offset_uv"] == -2048
+    assert result["offset_at_edge"] == 1
+    assert "offset search out of range" in log_of(tmp_path)
+
+
+def test_offset_lost_clock_edge(library, tmp_path):
+    with pytest.raises(DeckError):
+        run_deck("offset_standin.sp", tmp_path, ["offset_uv"], params={"t_lost": T_LOST})
+    log = log_of(tmp_path)
+    assert "clk edges were lost" in log
+    assert not re.search(r"(?m)^offset_uv\s*=", log)
+
+
+def test_offset_run_too_short(library, tmp_path):
+    with pytest.raises(DeckError):
+        run_deck("offset_standin.sp", tmp_path, ["offset_uv"], replace=[("tran 50n 23u", "tran 50n 20u")])
+    log = log_of(tmp_path)
+    assert "the run ends before the schedule" in log
+    assert not re.search(r"(?m)^offset_uv\s*=", log)
+
+
+def test_pixel_timing(library, tmp_path):
     edges = {
         "reset_rise": T_START + 19 * T_CLK,
         "reset_fall": T_START + 21 * T_CLK,
@@ -91,27 +145,9 @@ def test_sequencer_timing(library, tmp_path):
         "window_rise": T_START + T_CONV + 12 * T_CLK,
         "window_fall": T_START + T_CONV + 19 * T_CLK,
     }
-    result = run_deck("sar_known.sp", tmp_path, list(edges))
+    result = run_deck("offset_standin.sp", tmp_path, list(edges))
     for name, time in edges.items():
         assert result[name] == pytest.approx(time + EDGE_DELAY, abs=1e-9), name
-
-
-def test_offset_search_inverted_answer(library, tmp_path):
-    # Every trial is kept when dout is inverted, so the search runs to full scale.
-    result = run_deck("sar_swapped.sp", tmp_path, ["threshold"])
-    assert result["threshold"] == pytest.approx(4095, abs=0.01)
-
-
-def test_ripple_search_follows_phase(library, tmp_path):
-    names = ["threshold_none", "threshold_0", "threshold_90", "threshold_180",
-             "threshold_270", "tag_none", "tag_0", "tag_270"]
-    result = run_deck("ripple_known.sp", tmp_path, names)
-    assert result["threshold_none"] == pytest.approx(523, abs=1)
-    for index, phase in enumerate((0, 90, 180, 270)):
-        assert result[f"threshold_{phase}"] == pytest.approx(523 + 20 * index, abs=5)
-    assert result["tag_none"] == pytest.approx(1, abs=0.01)
-    assert result["tag_0"] == pytest.approx(2, abs=0.01)
-    assert result["tag_270"] == pytest.approx(5, abs=0.01)
 
 
 # CHANNEL PATTERN
@@ -174,13 +210,13 @@ def test_wake_pattern_across_power_down(library, tmp_path):
 
 def test_missing_library_fails(library, tmp_path):
     with pytest.raises(DeckError):
-        run_deck("sar_known.sp", tmp_path, ["threshold"],
+        run_deck("offset_standin.sp", tmp_path, ["offset_uv"],
                  replace=[(str(LIBRARY), str(tmp_path / "absent" / "bench_ctl.so"))])
 
 
 def test_garbled_deck_fails(library, tmp_path):
     with pytest.raises(DeckError):
-        run_deck("sar_known.sp", tmp_path, ["threshold"],
+        run_deck("offset_standin.sp", tmp_path, ["offset_uv"],
                  replace=[("standin.inc", "standin_absent.inc")])
 
 
@@ -213,12 +249,20 @@ def test_bias_source(tmp_path):
     assert result["open_level"] > 1.15
 
 
-def test_ripple_phase(tmp_path):
-    names = ["off_pp", "phase0_pp", "phase0_rise", "phase90_rise", "phase270_rise"]
-    result = run_deck("ripple_phase.sp", tmp_path, names)
+def test_ripple_source(tmp_path):
+    names = ["off_before_pp", "off_after_pp", "high", "low", "ripple_pp", "rise_first", "rise_last",
+             "rise_time", "fall_time"] + [f"phase_rise{k}" for k in range(8)]
+    result = run_deck("ripple_source.sp", tmp_path, names)
     period = T_CONV / 43
-    assert result["off_pp"] < 1e-6
-    assert result["phase0_pp"] == pytest.approx(30e-3, rel=0.01)
-    for name, quarter in (("phase0_rise", 0), ("phase90_rise", 1), ("phase270_rise", 3)):
-        cycles = (result[name] - 1e-9 - 200e-9) / period
-        assert cycles - round(cycles - quarter / 4) == pytest.approx(quarter / 4, abs=0.01), name
+    assert result["off_before_pp"] < 1e-6
+    assert result["off_after_pp"] < 1e-6
+    assert result["ripple_pp"] == pytest.approx(30e-3, rel=0.01)
+    assert (result["high"] + result["low"]) / 2 == pytest.approx(1.2, abs=1e-4)
+    assert (result["rise_last"] - result["rise_first"]) / 10 == pytest.approx(period, rel=1e-3)
+    assert result["rise_time"] == pytest.approx(2e-9, abs=0.1e-9)
+    assert result["fall_time"] == pytest.approx(2e-9, abs=0.1e-9)
+
+    # Phase 0 rises through the middle on multiples of the period, and phase k k/8 of one later.
+    for k in range(8):
+        lag = (result[f"phase_rise{k}"] / period - k / 8 + 0.5) % 1 - 0.5
+        assert lag == pytest.approx(0, abs=0.01), k

@@ -1,10 +1,10 @@
 * Channel pattern with a comparator that is wrong on every 300 uV step
-.param mode_sel=0 cmp_offset=0 cmp_invert=0 cmp_wrong_low=1 phase_step=0
-.model bench_ctl d_cosim simulation="$ROOT/build/bench_ctl/bench_ctl.so" delay=1n
 .include $ROOT/tests/cases/standin.inc
+.param mode_sel=0 cmp_wrong_low=1
+.model bench_ctl d_cosim simulation="$ROOT/build/bench_ctl/bench_ctl.so" delay=1n
 
 .control
-save st3_a result_uv tag errors scored col_uv
+save st3_a errors scored col_uv
 tran 50n 140u
 meas tran t_done when v(st3_a)=0.5 rise=1
 let t_read = t_done + 0.5*32*40.69n

@@ -1,65 +1,61 @@
-* mode_sel, cmp_offset, cmp_invert, cmp_wrong_low, phase_step and the bench_ctl model line
-* come from the case deck.
-.param tclk=40.69n tconv={32*tclk} t0={4*tclk}
+* The case deck gives the bench_ctl model line and may override these defaults with a later .param.
+.param vdd=1.2 tclk=40.69n tconv={32*tclk} t0={4*tclk} mode_sel=0
+.param cmp_offset=0 cmp_invert=0 cmp_wrong_low=0 phase_step=0 phase_centre=3 memory=0
+.param latch_gain=2e-3 swing_pos=0.3 swing_neg=0.3 t_lost=1
+.csparam tclk={tclk}
+.csparam vdd={vdd}
 
 * SEQUENCER STAND-IN
-* A digital clock keeps the run fast. Its rising edges fall on multiples of tclk.
-aclk 0 clk clock_osc
-vsync sync_a 0 pulse(0 1 {t0+1n} 0.1n 0.1n {tclk-0.2n} {tconv})
-vcapture capture_a 0 pulse(0 1 {t0+31*tclk+2n} 0.1n 0.1n {tclk/2} {tconv})
-vmode1 mode1_a 0 {floor(mode_sel/2)}
+* Rising clk edges fall on multiples of tclk and sync rises 1 ns after the edge that starts
+* cycle 0. From t_lost on one clk pulse is missing and sync, with the capture of dout, comes one
+* cycle late, as when the sequencer misses an edge. t_lost should be a quarter cycle before an
+* edge and away from a sync pulse.
+vclk clk_free 0 pulse(0 {vdd} 0 0.1n 0.1n {tclk/2-0.1n} {tclk})
+bclk clk 0 v = (time > t_lost && time < t_lost + tclk) ? 0 : v(clk_free)
+vsync_early sync_early 0 pulse(0 {vdd} {t0+1n} 0.1n 0.1n {tclk-0.2n} {tconv})
+vsync_late sync_late 0 pulse(0 {vdd} {t0+tclk+1n} 0.1n 0.1n {tclk-0.2n} {tconv})
+bsync sync 0 v = time < t_lost ? v(sync_early) : v(sync_late)
+vcapture_early capture_early 0 pulse(0 1 {t0+31*tclk+2n} 0.1n 0.1n {tclk/2} {tconv})
+vcapture_late capture_late 0 pulse(0 1 {t0+32*tclk+2n} 0.1n 0.1n {tclk/2} {tconv})
+bcapture capture_a 0 v = time < t_lost ? v(capture_early) : v(capture_late)
+vmode2 mode2_a 0 {floor(mode_sel/4)}
+vmode1 mode1_a 0 {floor(mode_sel/2)-2*floor(mode_sel/4)}
 vmode0 mode0_a 0 {mode_sel-2*floor(mode_sel/2)}
-ain [sync_a capture_a mode1_a mode0_a] [sync capture mode1 mode0] logic_adc
+ain [clk sync capture_a mode2_a mode1_a mode0_a] [clk_d sync_d capture mode2 mode1 mode0] logic_adc
 
-* COMPARATOR STAND-IN
-* The decision is taken on the codes at the pixel transfer and reaches dout at the end of
-* cycle 30, as the channel does. cmp_invert and cmp_wrong_low flip it on purpose.
-bdecide decide_a 0 v = (v(col_uv) - v(ref_uv) > cmp_offset + phase_step*v(phase)*v(st4_a)) ? 1 : 0
+* CHANNEL STAND-IN
+* The threshold on col_amp - ref_amp is cmp_offset, moved by phase_step a ripple phase away
+* from phase_centre while the ripple is on. Stage 1 keeps the share memory of the last
+* conversion's input, which a delay line of one conversion brings back.
+bdiff diff 0 v = 1e-3*(v(col_uv) - v(ref_uv))
+rline_in diff diff_line 50
+tline diff_line 0 diff_prev_line 0 z0=50 td={tconv}
+rline_out diff_prev_line 0 50
+bthreshold threshold 0 v = cmp_offset + phase_step*(v(phase) - phase_centre)*v(st4_a)
+bexcess excess 0 v = 1e3*(v(diff) + memory*(2*v(diff_prev_line) - v(diff))) - v(threshold)
+
+* The decision is taken at the pixel transfer and reaches dout at the end of cycle 30, as the
+* channel does. cmp_invert and cmp_wrong_low flip it on purpose.
+bdecide decide_a 0 v = v(excess) > 0 ? 1 : 0
 bflip flip_a 0 v = cmp_invert + ((abs(v(col_uv) - 300) < 0.5) ? cmp_wrong_low : 0)
-bdout answer_a 0 v = (v(decide_a) + v(flip_a)) - 2*floor((v(decide_a) + v(flip_a))/2)
+banswer answer_a 0 v = (v(decide_a) + v(flip_a)) - 2*floor((v(decide_a) + v(flip_a))/2)
 aanswer [answer_a] [answer] logic_adc
 asample answer st1 null null decision decision_b dff
-acapture decision capture null null dout dout_b dff
+acapture decision capture null null dout_d dout_b dff
+adout [dout_d] [dout] dout_dac
 
-* BENCH CONTROLLER AND READOUT
-abench [mode1 mode0 dout sync clk]
-+ [ra15 ra14 ra13 ra12 ra11 ra10 ra9 ra8 ra7 ra6 ra5 ra4 ra3 ra2 ra1 ra0
-+ ca15 ca14 ca13 ca12 ca11 ca10 ca9 ca8 ca7 ca6 ca5 ca4 ca3 ca2 ca1 ca0
-+ st31 st30 st29 st28 st27 st26 st25 st24 st23 st22 st21 st20 st19 st18 st17 st16
-+ st15 st14 st13 st12 st11 st10 st9 st8 st7 st6 st5 st4 st3 st2 st1 st0] bench_ctl
+* The latch inputs follow the excess with a slope of latch_gain (V/uV), compressed towards
+* swing_pos and swing_neg.
+.subckt standin_latch excess
+bswing swing 0 v = latch_gain*v(excess) > 0 ? swing_pos : swing_neg
+blatch latch 0 v = v(swing)*tanh(latch_gain*v(excess)/v(swing))
+boutp outp 0 v = 0.6 + 0.5*v(latch)
+boutn outn 0 v = 0.6 - 0.5*v(latch)
+.ends standin_latch
+xdut excess standin_latch
 
-adac [ca0 ca1 ca2 ca3 ca4 ca5 ca6 ca7 ca8 ca9 ca10 ca11 ca12 ca13 ca14 ca15
-+ ra0 ra1 ra2 ra3 ra4 ra5 ra6 ra7 ra8 ra9 ra10 ra11 ra12 ra13 ra14 ra15
-+ st16 st17 st18 st19 st20 st21 st22 st23 st24 st25 st26 st27 st28 st29 st30 st31
-+ st0 st1 st2 st3 st4 st5 st6 st7 st8 st9]
-+ [ca0_a ca1_a ca2_a ca3_a ca4_a ca5_a ca6_a ca7_a ca8_a ca9_a ca10_a ca11_a ca12_a ca13_a ca14_a ca15_a
-+ ra0_a ra1_a ra2_a ra3_a ra4_a ra5_a ra6_a ra7_a ra8_a ra9_a ra10_a ra11_a ra12_a ra13_a ra14_a ra15_a
-+ st16_a st17_a st18_a st19_a st20_a st21_a st22_a st23_a st24_a st25_a st26_a st27_a st28_a st29_a st30_a st31_a
-+ st0_a st1_a st2_a st3_a st4_a st5_a st6_a st7_a st8_a st9_a] unit_dac
+.include ../../bench/bench_ctl.spice
 
-bcol col_uv 0 v = 1*v(ca0_a)
-+ +2*v(ca1_a) +4*v(ca2_a) +8*v(ca3_a) +16*v(ca4_a) +32*v(ca5_a) +64*v(ca6_a)
-+ +128*v(ca7_a) +256*v(ca8_a) +512*v(ca9_a) +1024*v(ca10_a) +2048*v(ca11_a) +4096*v(ca12_a)
-+ +8192*v(ca13_a) +16384*v(ca14_a) -32768*v(ca15_a)
-bref ref_uv 0 v = 1*v(ra0_a)
-+ +2*v(ra1_a) +4*v(ra2_a) +8*v(ra3_a) +16*v(ra4_a) +32*v(ra5_a) +64*v(ra6_a)
-+ +128*v(ra7_a) +256*v(ra8_a) +512*v(ra9_a) +1024*v(ra10_a) +2048*v(ra11_a) +4096*v(ra12_a)
-+ +8192*v(ra13_a) +16384*v(ra14_a) -32768*v(ra15_a)
-bresult result_uv 0 v = 1*v(st16_a)
-+ +2*v(st17_a) +4*v(st18_a) +8*v(st19_a) +16*v(st20_a) +32*v(st21_a) +64*v(st22_a)
-+ +128*v(st23_a) +256*v(st24_a) +512*v(st25_a) +1024*v(st26_a) +2048*v(st27_a) +4096*v(st28_a)
-+ +8192*v(st29_a) +16384*v(st30_a) -32768*v(st31_a)
-berrors errors 0 v = 1*v(st16_a)
-+ +2*v(st17_a) +4*v(st18_a) +8*v(st19_a) +16*v(st20_a) +32*v(st21_a) +64*v(st22_a)
-+ +128*v(st23_a)
-bscored scored 0 v = 1*v(st24_a)
-+ +2*v(st25_a) +4*v(st26_a) +8*v(st27_a) +16*v(st28_a) +32*v(st29_a) +64*v(st30_a)
-+ +128*v(st31_a)
-btag tag 0 v = v(st7_a) + 2*v(st8_a) + 4*v(st9_a)
-bphase phase 0 v = v(st5_a) + 2*v(st6_a)
-
-.model logic_adc adc_bridge in_low=0.5 in_high=0.5
-.model unit_dac dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
+.model logic_adc adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
+.model dout_dac dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .model dff d_dff
-.model clock_osc d_osc cntl_array=[-1 1] freq_array=[{1/tclk} {1/tclk}] duty_cycle=0.5
-+ init_phase=180 rise_delay=1p fall_delay=1p
