@@ -9,7 +9,7 @@ vpd pd 0 0
 
 .control
 let t_stop = 32*tclk*108 + 2u
-tran 5n $&t_stop
+tran 10n $&t_stop
 let tconv = 32*tclk
 
 * SCORE

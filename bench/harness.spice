@@ -4,12 +4,14 @@
 varray array 0 {vdd}
 
 * CLOCK AND CONTROL
-* The clock is a sine through vdd/2 with rising crossings at tclk/2 + n*tclk.
-* The sequencer only sees those crossings, and a sine sets no breakpoints, which
-* saves about a third of the time points of a conversion. The clock stops low at
-* t_clk_stop, as a frame controller gating it would; pick a time where the sine
-* is at its minimum (n*tclk + tclk/4).
+* The clock is a sine through vdd/2 with rising crossings at tclk/2 + n*tclk. A sine sets no
+* breakpoints, and a bridge only sees a crossing at the next time point, which moved the phase
+* edges by up to a time step from one conversion to the next. vclk_edges sets a breakpoint 20 ps
+* after every crossing, so every clk edge reaches the bridges at its own time. The clock stops
+* low at t_clk_stop, as a frame controller gating it would; pick a time where the sine is at its
+* minimum (n*tclk + tclk/4).
 vclk clk_free 0 sin({vdd/2} {vdd/2} {1/tclk} 0 0 -180)
+vclk_edges clk_edges 0 pwl(0 0 {tclk/2} 1 {tclk} 0) td=20p r=0
 bclk clk 0 v = v(clk_free)*(time < t_clk_stop ? 1 : 0)
 vrst rst_n 0 pwl(0 0 {t_release} 0 {t_release+1n} {vdd})
 
@@ -47,4 +49,6 @@ ain [clk sync dout mode2_a mode1_a mode0_a] [clk_d sync_d dout_d mode2 mode1 mod
 * ngspice crashes when two d_cosim instances ask for the same irreversible place,
 * so the bench controller takes place 2 and the sequencer keeps the default 1.
 .model bench_ctl d_cosim simulation="$ROOT/build/bench_ctl/bench_ctl.so" delay=1n irreversible=2
-.model logic_adc adc_bridge in_low={vdd/2} in_high={vdd/2}
+* A bridge delay shorter than the first time step after an edge keeps every d_cosim output
+* on time, so the step is never cut back and run again.
+.model logic_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p

@@ -2,7 +2,7 @@
 
 * SEQUENCER INPUTS
 abridge_in [pd rst_n clk] [pd_d rst_n_d clk_d] seq_in_bridge
-.model seq_in_bridge adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model seq_in_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * SEQUENCER
 * d_cosim takes the first node of a list as the most significant bit, so both
