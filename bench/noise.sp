@@ -68,7 +68,7 @@ save v(xdut.xcascade.g4p) v(xdut.xcascade.g4n) v(xdut.xcascade.xs4.s) v(xdut.out
 * The operating point of the whole channel fails to converge at ss, so the transient starts
 * from zero with rst_n asserted and the wake-up stretch and warm-up conversions settle it.
 let t_stop = t_last + 31*tclk
-tran 1n $&t_stop uic
+tran 10n $&t_stop uic
 set failed = 0
 
 * CONVERSIONS
