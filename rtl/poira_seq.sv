@@ -59,6 +59,15 @@ module poira_seq (
                                        | (32'd1 << EQ1) | (32'd1 << PUP1) | (32'd1 << DIO1) | (32'd1 << DIO2)
                                        | (32'd1 << DIO3) | (32'd1 << DIO4);
 
+    // OUTPUT POLARITY
+    // Each phase line passes one inverter in the phase drivers, so these lines
+    // leave the sequencer inverted to reach their switches in the table's sense.
+    // XFER and SINK_ON feed two-inverter chains that make both senses.
+    localparam logic [31:0] INVERTED = (32'd1 << EQ1) | (32'd1 << DIO1) | (32'd1 << SRC1)
+                                     | (32'd1 << FLW2) | (32'd1 << FLW3) | (32'd1 << FLW4)
+                                     | (32'd1 << KICK1) | (32'd1 << KICK2) | (32'd1 << KICK3)
+                                     | (32'd1 << KICK4) | (32'd1 << LAT);
+
     // PHASE TABLE
     function automatic logic between(input logic [4:0] cycle, input logic [4:0] first,
                                      input logic [4:0] last);
@@ -158,16 +167,16 @@ module poira_seq (
             wake_count <= '0;
             running    <= 1'b0;
             cycle      <= '0;
-            phase      <= PHASE_OFF;
+            phase      <= PHASE_OFF ^ INVERTED;
         end else begin
             wake_count <= next_wake_count;
             running    <= next_running;
             cycle      <= next_cycle;
             if (next_running) begin
-                phase        <= table_row(next_cycle);
+                phase        <= table_row(next_cycle) ^ INVERTED;
                 phase[VALID] <= next_valid;
             end else begin
-                phase <= PHASE_WAKE;
+                phase <= PHASE_WAKE ^ INVERTED;
             end
         end
     end
