@@ -7,8 +7,8 @@ xmn3 stack2 in vss vss sg13_lv_nmos w={wn} l=0.13u
 
 * WIRE LOAD ESTIMATE
 cw1 out vss 1f
-cw2 stack1 vss 0.2f
-cw3 stack2 vss 0.2f
+cw2 stack1 vss 0.5f
+cw3 stack2 vss 0.5f
 
 .ends driver_high
 
