@@ -9,7 +9,7 @@ vpd pd 0 0
 
 .control
 let t_stop = 32*tclk*108 + 2u
-tran 10n $&t_stop
+tran 10n $&t_stop uic
 let tconv = 32*tclk
 
 * SCORE

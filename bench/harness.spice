@@ -1,3 +1,8 @@
+* START
+* The benches start their transient from zero with uic and rst_n asserted, because the DC
+* operating point of the whole channel does not converge for every mismatch sample. The wake-up
+* stretch and the warm-up conversions settle the channel.
+
 * SUPPLIES
 * The pixel array, the reference column and the bias source have their own
 * supply, so the vdd pin carries the channel alone.
@@ -6,12 +11,13 @@ varray array 0 {vdd}
 * CLOCK AND CONTROL
 * The clock is a sine through vdd/2 with rising crossings at tclk/2 + n*tclk. A sine sets no
 * breakpoints, and a bridge only sees a crossing at the next time point, which moved the phase
-* edges by up to a time step from one conversion to the next. vclk_edges sets a breakpoint 20 ps
-* after every crossing, so every clk edge reaches the bridges at its own time. The clock stops
-* low at t_clk_stop, as a frame controller gating it would; pick a time where the sine is at its
-* minimum (n*tclk + tclk/4).
+* edges by up to a time step from one conversion to the next. vclk_edges sets one breakpoint
+* 20 ps after every rising crossing, so every rising clk edge reaches the bridges at its own
+* time. Its sawtooth drives nothing. Only rising edges act, so the falling ones get no
+* breakpoint. The clock stops low at t_clk_stop, as a frame controller gating it would; pick a
+* time where the sine is at its minimum (n*tclk + tclk/4).
 vclk clk_free 0 sin({vdd/2} {vdd/2} {1/tclk} 0 0 -180)
-vclk_edges clk_edges 0 pwl(0 0 {tclk/2} 1 {tclk} 0) td=20p r=0
+vclk_edges clk_edges 0 pwl(0 0 {tclk} 1) td={tclk/2 + 20p} r=0
 bclk clk 0 v = v(clk_free)*(time < t_clk_stop ? 1 : 0)
 vrst rst_n 0 pwl(0 0 {t_release} 0 {t_release+1n} {vdd})
 

@@ -65,8 +65,6 @@ save v(xdut.g1p) v(xdut.g1n) v(xdut.xcascade.xs1.s) v(xdut.xcascade.o1p) v(xdut.
 save v(xdut.xcascade.g2p) v(xdut.xcascade.g2n) v(xdut.xcascade.xs2.s) v(xdut.xcascade.o2p) v(xdut.xcascade.o2n)
 save v(xdut.xcascade.g3p) v(xdut.xcascade.g3n) v(xdut.xcascade.xs3.s) v(xdut.xcascade.o3p) v(xdut.xcascade.o3n)
 save v(xdut.xcascade.g4p) v(xdut.xcascade.g4n) v(xdut.xcascade.xs4.s) v(xdut.outp) v(xdut.outn)
-* The operating point of the whole channel fails to converge at ss, so the transient starts
-* from zero with rst_n asserted and the wake-up stretch and warm-up conversions settle it.
 let t_stop = t_last + 31*tclk
 tran 10n $&t_stop uic
 set failed = 0

@@ -16,7 +16,7 @@ rsupply supply vdd 1
 vpd pd 0 pwl(0 0 {t_pd} 0 {t_pd+1n} {vdd})
 
 .save i(vsupply) i(vibias_meter) i(vcol_meter) i(vref_meter) v(pd)
-.tran 20n {t_pd+14u}
+.tran 20n {t_pd+14u} uic
 
 * CURRENT INTO THE CHANNEL
 * Averaged over 4 us after 10 us of settling; every pin is counted as a magnitude.

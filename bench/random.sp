@@ -16,7 +16,7 @@ vpd pd 0 0
 .save v(sync) v(dout) v(st3_a) v(errors) v(scored) v(col_uv) v(kind)
 
 .control
-tran 10n 140u
+tran 10n 140u uic
 .endc
 
 .include random_score.spice

@@ -18,7 +18,7 @@ vpd pd 0 0
 .save v(xdut.outp) v(xdut.outn)
 
 .control
-tran 10n 40u
+tran 10n 40u uic
 .endc
 
 .include ripple_score.spice

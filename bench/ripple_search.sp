@@ -17,7 +17,7 @@ vpd pd 0 0
 .save v(sync) v(st3_a) v(st4_a) v(result_uv) v(at_edge) v(kind) v(phase)
 
 .control
-tran 10n 128u
+tran 10n 128u uic
 .endc
 
 .include ripple_search_score.spice

@@ -56,7 +56,7 @@ vpd pd 0 pwl(0 0 {t_rise0-0.5n} 0 {t_rise0+0.5n} {vdd}
 .save v(xdut.outp) v(xdut.outn) v(xdut.xcascade.xs1.s) v(xdut.decision)
 
 .control
-tran 10n $&t_stop
+tran 10n $&t_stop uic
 let half = vdd/2
 let phases = 0*vector(8)
 let phases[2] = 0.25

@@ -100,8 +100,7 @@ part of the build that will cover it.
      - In power-down the sink disconnects its ibias diode as well as its output devices. The
        powerdown bench sums the vdd, ibias and col currents with the pixel powered and the bias
        source left on.
-     - powerdown bench; the planted fault sink_gate_pd is not caught, because the sink's footers
-       keep it off when only its gate line is left tied (open in signoff/pending)
+     - powerdown bench; the planted fault sink_diode_polarity (finding 18)
    * - R2
      - Column settling leaves out Cb, so a pixel reset late in the conversion leaves about 0.9 mV.
      - blocks decisions
@@ -128,3 +127,68 @@ part of the build that will cover it.
      - blocks power-down
      - pd forces the power-down state asynchronously; only its release is synchronised.
      - not yet: seq_bench case with clk stopped; powerdown bench stops clk with pd
+   * - 13
+     - With the kit's mismatch the threshold at tt spreads from +1199 to below -500 uV over 20
+       samples, against 150 uV for the mean plus three sigma.
+     - blocks offset
+     - Not fixed yet: the offset design of the signal path comes next. The offset bench now
+       searches col - ref signed around zero, so every sample gives a figure.
+     - offset bench with 20 samples at tt, ss and ff in CI (row open in signoff/pending)
+   * - 14
+     - The offset search covered 0 to 4095 uV, so a threshold below zero read exactly -500 uV, and
+       the ripple search could end at the edge of its span.
+     - offset and ripple unprovable
+     - The offset search is signed, 10 steps of 4 uV over -2048 to +2044 uV, and flags a result at
+       either end. Ripple is read from the latch inputs with a chord calibration of plus and minus
+       100 uV. The full ripple search (outside CI) spans 256 uV around its own threshold and flags
+       its edges.
+     - tests/test_bench_ctl.py and tests/test_ripple.py (both sides of zero, both edges, swapped
+       dout); tests/test_ripple_shift.py
+   * - 15
+     - ngspice stopped with "timestep too small" on other step sequences, one offset sample, one
+       ripple sample and the 1.3 MS/s bench.
+     - every row with mismatch or another input is unprovable
+     - Wire loads on every phase net and inner stack node, a breakpoint after every clk crossing
+       and 10 ps bridge delays, so no co-simulation output comes late and no step is run twice.
+       Tolerances are unchanged. See doc/failures.rst.
+     - random photon runs at tt, ss and ff; every mismatch run of CI (doc/runtime.rst)
+   * - 16
+     - The noise figure holds the bench pixel's own follower, more than the whole row.
+     - blocks noise
+     - Not fixed yet: the noise design and the split of the noise figure come with the offset
+       design.
+     - noise bench at every corner (row open in signoff/pending)
+   * - 17
+     - CI took 118 CPU-minutes without the mismatch rows, and a conversion cost about 9 s.
+     - offset and ripple could not run in CI
+     - Hand-written phase drivers (106 transistors instead of 140), a 10 ns time step with exact
+       clk edges, the noise bench at the common step, and a ripple bench that reads one conversion
+       a phase. The budget is not met yet (doc/runtime.rst).
+     - doc/runtime.rst from the CI run
+   * - 18
+     - The planted fault sink_gate_pd cannot fail the powerdown row.
+     - the fault list is short of one circuit fault
+     - Replaced by sink_diode_polarity: the PMOS of the sink's diode switch takes its gate from en
+       instead of en_b, so in power-down the bias current flows into the gate clamp.
+     - [[fault]] on spec:powerdown, caught at tt, ss and ff
+   * - 19
+     - Stage 1 keeps about 5 % of the previous conversion's difference, about 1 mV after a
+       20-electron event.
+     - weakens decisions after an event
+     - Not fixed yet: it goes with the offset design. The ripple bench reads each chord and the
+       base on the second of two conversions at the same input to keep this memory out.
+     - channel bench's event conversion
+   * - 20
+     - The worst of 10 ripple samples at tt misses 100 uV, and a ripple sample cost 17 to 20
+       CPU-minutes.
+     - blocks ripple; CI time
+     - A ripple source without breakpoints, and one conversion a phase at the sample's own
+       threshold (29 conversions a sample). The coupling path is studied with the offset design.
+     - ripple bench with 10 samples at tt, ss and ff in CI
+   * - 21 to 25
+     - Output offset storage of stage 1 on the stage-2 coupling capacitor fails on power, noise, a
+       carry between conversions and ripple.
+     - rejects a proposed fix
+     - Not built. The candidate is a correlated double fire of stage 1.
+     - not yet: the offset design
+

@@ -98,6 +98,61 @@ scratch run the stored difference fell to 0.99 mV and 27 uV, and the channel ben
 right at tt, ss and ff. The memory budget of 10 uV is still not met one conversion after an
 event, which the bench's pattern (a 300 uV step after the event) does not expose.
 
+Timestep too small at the flip-flop's clock edge
+------------------------------------------------
+
+Offset sample 7 at tt stopped at 4.83 us with "timestep too small", a final step of 6.25e-21 s and
+no node named (offset bench, 20 samples at tt, repeated on its own as a scratch run). The random
+photon sequence stopped at 13.9 us and, with the first cut of the new phase drivers, the noise
+bench at ss stopped at 6.13 us. All three stops fall as xfer falls and the flip-flop's slave
+switches. In the offset case the xfer_p line rose 70 mV above vdd through the gate-drain
+capacitance of its long-L driver, because the line carried no wire load, and the flip-flop's clock
+nodes rang from point to point under the trapezoidal rule. The iteration limit made no difference
+(itl4 = 60 gave the same count), so the step was not cut by a slow Newton loop.
+
+Two things of the bench made the time steps around these edges depend on the run's history. The
+bridges saw a clk crossing only at the next time point, so the sync edges wandered by up to 2.6 ns
+from the conversion grid (scratch run of 12 conversions at tt). And whenever a time step ran more
+than 1 ns past a clk edge, d_cosim cut the step back and ran it again, about 25 times a conversion
+(read from an instrumented copy of the co-simulation shim).
+
+Fix:
+
+- Every phase net carries an estimated wire load (10 fF for the stage-1 and shared lines, 5 fF for
+  stages 2 to 4, 2 to 3 fF for the latch and flip-flop clocks), and every inner node of a device
+  stack in the latch, the flip-flop and the phase drivers carries 0.2 to 0.5 fF.
+- The bench sets a breakpoint 20 ps after every clk crossing, and every bridge that feeds a
+  co-simulation has a 10 ps delay, so each clk edge is seen at its own time and each d_cosim
+  output lands inside the first time step after it. The sync edges then sit on the grid to better
+  than 1 ps and no step is run twice.
+
+The simulator settings are those of the first build (trapezoidal rule, reltol = 5e-4, xtrtol = 7).
+The stop itself could not be traced inside ngspice, which records no cause, and any change to the
+deck moved it (0.3 fF on inner nodes, gear, another reltol or xmu each let the offset case run
+through). So the fix is judged by every run since: the random sequence at tt, ss and ff, and
+every run of CI, complete (doc/runtime.rst).
+
+Threshold moved by the time step
+--------------------------------
+
+The same offset sample read -107 uV in the first build and -238 uV with the wire loads, -210 uV
+with a tighter reltol and -225 uV with a pulse clock whose edges are breakpoints (scratch runs of
+offset sample 3 at tt). A sample also moved by 64 uV when a disabled ripple source was added to the
+deck. The threshold depends on the phase timing at the nanosecond scale, and the sine clock put
+the phase edges up to a time step late, a different amount in every run. With exact clk edges the
+truncation error is what is left: tightening the truncation tolerance fourfold (xtrtol = 1.75)
+moved samples 1, 2, 3 and 6 by 19, 5, 70 and 5 uV, and tightening only the Newton tolerance
+moved sample 3 by 4 uV (scratch runs with the pulse clock). We keep xtrtol = 7, because the tighter
+tolerance costs about half as much CPU again (53,012 against 35,699 iterations for 12
+conversions), and take the threshold figures to carry a numerical error of this size. The offset
+design should show its samples at the tighter tolerance once.
+
+Gear integration misreads bits
+------------------------------
+
+With method = gear the 12-conversion run at tt read the last four 300 uV steps as 1 and took
+twice the iterations of the trapezoidal rule (scratch run). The trapezoidal rule stays.
+
 Bench and simulator failures
 ----------------------------
 
@@ -109,11 +164,13 @@ These cost time but were not faults of the circuit.
   library with RTLD_GLOBAL and every vlnggen build defines the same Verilator classes. Both
   libraries are now relinked so that they export Cosim_setup alone (scripts/cosim_relink.sh).
 - The full channel bench stopped with "timestep too small" at 19.2 us with method=gear and
-  reltol=1e-3, and at 25.6 us with method=trap at the same tolerance. The stop is repeatable for a
-  given deck and moves with any change, which points at the event handling of the two d_cosim
-  models rather than at one device. With reltol=5e-4 the trapezoidal runs of the channel bench
-  went through at tt, ss and ff, and that is what the configuration uses; gear at 5e-4 still
-  stopped at ff. The noise bench still stops at ss.
+  reltol=1e-3, and at 25.6 us with method=trap at the same tolerance. With reltol=5e-4 the
+  trapezoidal runs of the channel bench went through at tt, ss and ff, and that is what the
+  configuration uses. The cause is described above under "Timestep too small at the flip-flop's
+  clock edge".
 - XSPICE sets trtol to 1 in any deck with a bridge, and a pulse clock sets four breakpoints a
   period. The configuration sets xtrtol=7 and the benches use a sine clock, which together cut the
   CPU time of a conversion by about half.
+- Bridges from the sequencer built of d_to_real and real_to_v, which set no breakpoints, were
+  tried to save time points. The 12-conversion run misread most bits and stopped at 7.39 us
+  (scratch run at tt), so the dac_bridge stays.

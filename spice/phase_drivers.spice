@@ -22,6 +22,20 @@ cw1 out vss 1f
 
 .ends driver_low
 
+* CLOCK LINE LOW IN POWER-DOWN
+.subckt driver_clock in out vdd vss
+xmp1 out in stack1 vdd sg13_lv_pmos w=0.8u l=0.13u $ three in series at minimum L, a sharp rising edge with low leakage
+xmp2 stack1 in stack2 vdd sg13_lv_pmos w=0.8u l=0.13u
+xmp3 stack2 in vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xmn out in vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* WIRE LOAD ESTIMATE
+cw1 out vss 1f
+cw2 stack1 vss 0.5f
+cw3 stack2 vss 0.5f
+
+.ends driver_clock
+
 .subckt phase_drivers eq pup eq1 pup1 dio1 dio2 dio3 dio4 prc1 prc2 prc3 prc4 src1 srp2 srp3 srp4 flw2 flw3 flw4
 + kick1 kick2 kick3 kick4 drn1 drn2 drn3 drn4 lat xfer sink_on
 + eq_n pup_n eq1_p pup1_n dio1_p dio2_n dio3_n dio4_n prc1_n prc2_n prc3_n prc4_n src1_p srp2_n srp3_n srp4_n
@@ -70,11 +84,11 @@ xdrn3 drn3 drn3_n vdd vss driver_high
 xdrn4 drn4 drn4_n vdd vss driver_high
 
 * LATCH CLOCK
-xlat lat lat_p vdd vss driver_low
+xlat lat lat_p vdd vss driver_clock
 
 * TRANSFER CLOCK
 xxfer_n xfer xfer_n vdd vss driver_high
-xxfer_p xfer_n xfer_p vdd vss driver_low
+xxfer_p xfer_n xfer_p vdd vss driver_clock
 
 * SINK ENABLE
 xsink_n sink_on sink_n vdd vss driver_high
