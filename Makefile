@@ -25,7 +25,7 @@ sim: build
 
 mc: build
 	@bash scripts/check_args.sh "$(CORNER)" ""
-	signoff sim bench/mc.toml offset ripple --corner $(CORNER)
+	signoff sim -j $(JOBS) bench/mc.toml offset ripple --corner $(CORNER)
 
 # CI
 check: build test signoff

@@ -133,7 +133,7 @@ part of the build that will cover it.
      - blocks offset
      - Not fixed yet: the offset design of the signal path comes next. The offset bench now
        searches col - ref signed around zero, so every sample gives a figure.
-     - offset bench with 20 samples at tt, ss and ff in CI (row open in signoff/pending)
+     - offset bench with 20 samples at tt, ss and ff by make mc (row open in signoff/pending)
    * - 14
      - The offset search covered 0 to 4095 uV, so a threshold below zero read exactly -500 uV, and
        the ripple search could end at the edge of its span.
@@ -148,10 +148,11 @@ part of the build that will cover it.
      - ngspice stopped with "timestep too small" on other step sequences, one offset sample, one
        ripple sample and the 1.3 MS/s bench.
      - every row with mismatch or another input is unprovable
-     - Wire loads on every phase net and inner stack node, a breakpoint after every clk crossing
-       and 10 ps bridge delays, so no co-simulation output comes late and no step is run twice.
-       Tolerances are unchanged. See doc/failures.rst.
-     - random photon runs at tt, ss and ff; every mismatch run of CI (doc/runtime.rst)
+     - The stops were Newton runaways at the latch and flip-flop clock edges, where the default
+       chgtol let the time step cross a regenerative edge in one step. chgtol = 1e-15 C, sharp
+       clock drivers, wire loads on every phase net and inner stack node, a breakpoint after every
+       rising clk crossing with 10 ps bridge delays, and a start from zero. See doc/failures.rst.
+     - random photon runs at tt, ss and ff; every run of CI and of make mc (doc/runtime.rst)
    * - 16
      - The noise figure holds the bench pixel's own follower, more than the whole row.
      - blocks noise
@@ -161,10 +162,11 @@ part of the build that will cover it.
    * - 17
      - CI took 118 CPU-minutes without the mismatch rows, and a conversion cost about 9 s.
      - offset and ripple could not run in CI
-     - Hand-written phase drivers (106 transistors instead of 140), a 10 ns time step with exact
-       clk edges, the noise bench at the common step, and a ripple bench that reads one conversion
-       a phase. The budget is not met yet (doc/runtime.rst).
-     - doc/runtime.rst from the CI run
+     - Hand-written phase drivers (110 transistors instead of 140), a 10 ns time step with exact
+       rising clk edges, the noise bench at the common step, and a ripple bench that reads one
+       conversion a phase. The tighter chgtol takes back more than these save, so a conversion
+       still costs about as much as before, and offset and ripple run by make mc, not in CI.
+     - doc/runtime.rst from the CI run and the make mc run
    * - 18
      - The planted fault sink_gate_pd cannot fail the powerdown row.
      - the fault list is short of one circuit fault
@@ -184,7 +186,7 @@ part of the build that will cover it.
      - blocks ripple; CI time
      - A ripple source without breakpoints, and one conversion a phase at the sample's own
        threshold (29 conversions a sample). The coupling path is studied with the offset design.
-     - ripple bench with 10 samples at tt, ss and ff in CI
+     - ripple bench with 10 samples at tt, ss and ff by make mc (row open in signoff/pending)
    * - 21 to 25
      - Output offset storage of stage 1 on the stage-2 coupling capacitor fails on power, noise, a
        carry between conversions and ripple.

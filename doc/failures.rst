@@ -98,39 +98,62 @@ scratch run the stored difference fell to 0.99 mV and 27 uV, and the channel ben
 right at tt, ss and ff. The memory budget of 10 uV is still not met one conversion after an
 event, which the bench's pattern (a 300 uV step after the event) does not expose.
 
-Timestep too small at the flip-flop's clock edge
-------------------------------------------------
+Timestep too small at the latch and flip-flop clocks
+----------------------------------------------------
 
 Offset sample 7 at tt stopped at 4.83 us with "timestep too small", a final step of 6.25e-21 s and
-no node named (offset bench, 20 samples at tt, repeated on its own as a scratch run). The random
-photon sequence stopped at 13.9 us and, with the first cut of the new phase drivers, the noise
-bench at ss stopped at 6.13 us. All three stops fall as xfer falls and the flip-flop's slave
-switches. In the offset case the xfer_p line rose 70 mV above vdd through the gate-drain
-capacitance of its long-L driver, because the line carried no wire load, and the flip-flop's clock
-nodes rang from point to point under the trapezoidal rule. The iteration limit made no difference
-(itl4 = 60 gave the same count), so the step was not cut by a slow Newton loop.
+no node named. So did the random photon sequence at 13.9 us, the noise bench at ss at 6.13 us with
+the first cut of the new phase drivers, and, once wire loads and exact clk edges had moved every
+time step, offset and ripple sample 6 at tt (both at 11.21 us), offset sample 12 at ss (6.00 us)
+and the powerdown bench at ss (4.79 us). Every stop falls on an edge of lat_p (the latch fires) or
+of xfer_p (the flip-flop switches), and any change to the deck moved it: 0.3 fF on inner nodes,
+gear, another reltol or xmu each let the first case run through.
 
-Two things of the bench made the time steps around these edges depend on the run's history. The
-bridges saw a clk crossing only at the next time point, so the sync edges wandered by up to 2.6 ns
-from the conversion grid (scratch run of 12 conversions at tt). And whenever a time step ran more
-than 1 ns past a clk edge, d_cosim cut the step back and ran it again, about 25 times a conversion
-(read from an instrumented copy of the co-simulation shim).
+A copy of the kit's PSP library wrapped to log the Newton iterate at every device evaluation
+showed the cause in the tt sample 6 case. In a trial step of 0.28 ns across the onset of
+regeneration, the latch nodes went to +12.8 kV and -8.7 kV, and every later attempt at a smaller
+step started from that iterate and turned to NaN, until the step was 1e-20 s. The kit's PSP model
+has no voltage limiting, so one Newton step across a regenerative edge can run away, and ngspice
+does not go back to the last accepted solution before it tries again. The iteration limit (itl4 of
+3, 10 or 100) changed nothing. The step was that long because the truncation error never limited
+it there. With the default chgtol of 1e-14 C, every capacitor whose charge is below that, which is
+every node of the latch, the flip-flop and the phase drivers (about 1 fF at 1.3 V), gets a
+tolerance set by chgtol instead of by its own charge. In offset sample 6 at ff the whole latch
+decision fell within four accepted time points.
+
+Three things of the bench made the step sizes at these edges depend on the run's history. The
+clocks rose through long-L PMOS drivers in about 1.5 ns, so the latch and the flip-flop switched
+late in the edge, and the 0.4 x 1.5 um gate of the xfer_p driver kicked xfer_p 70 mV above vdd when
+xfer_n rose. The bridges saw a clk crossing only at the next time point, so the sync edges
+wandered by up to 2.6 ns from the conversion grid. And d_cosim cut back and ran again every step
+that passed a clk edge by more than 1 ns, about 25 times a conversion (read from an instrumented
+copy of the co-simulation shim). Finally, the DC operating point of offset sample 2 at ss failed
+in gmin stepping, source stepping and ngspice's transient fallback.
 
 Fix:
 
+- chgtol = 1e-16 C, a tighter tolerance than the default. At 1e-15 C the latch decision of the
+  same ff sample already spans 26 time points in 2.5 ns, but one of 108 runs still stopped (the
+  channel at 1.3 MS/s at ss, at 5.23 us, with the latch output at 3.1 V in the diverged iterate
+  after xfer fell), and at 1e-16 C that run goes through. It costs about half again as many
+  iterations.
+- lat_p and xfer_p come from a driver with three minimum-L PMOS in series, which rises in about
+  0.4 ns at ff. The powerdown bench at ff reads 17.5 nA, against 16.3 nA with the long-L drivers.
 - Every phase net carries an estimated wire load (10 fF for the stage-1 and shared lines, 5 fF for
   stages 2 to 4, 2 to 3 fF for the latch and flip-flop clocks), and every inner node of a device
   stack in the latch, the flip-flop and the phase drivers carries 0.2 to 0.5 fF.
-- The bench sets a breakpoint 20 ps after every clk crossing, and every bridge that feeds a
-  co-simulation has a 10 ps delay, so each clk edge is seen at its own time and each d_cosim
-  output lands inside the first time step after it. The sync edges then sit on the grid to better
-  than 1 ps and no step is run twice.
+- The bench sets a breakpoint 20 ps after every rising clk crossing, and every bridge that feeds a
+  co-simulation has a 10 ps delay, so each edge is seen at its own time and each d_cosim output
+  lands inside the first time step after it. The sync edges sit on the grid to better than 1 ps.
+- Every bench starts from zero with uic and rst_n asserted.
 
-The simulator settings are those of the first build (trapezoidal rule, reltol = 5e-4, xtrtol = 7).
-The stop itself could not be traced inside ngspice, which records no cause, and any change to the
-deck moved it (0.3 fF on inner nodes, gear, another reltol or xmu each let the offset case run
-through). So the fix is judged by every run since: the random sequence at tt, ss and ff, and
-every run of CI, complete (doc/runtime.rst).
+With everything but the new chgtol, a whole run of the benches still stopped in 5 of 90 mismatch
+runs (at tt, ss and ff, all at a latch or flip-flop clock edge). With chgtol = 1e-15 C the same
+90 runs completed, and so did the CI benches, the random sequence at three corners and the channel
+at 1.3 MS/s at tt and ff (doc/runtime.rst). The other settings are those of the first build
+(trapezoidal rule, reltol = 5e-4, xtrtol = 7). The stops are a property of the simulation, not
+of the circuit, and a tighter tolerance makes them rarer without a proof that they are gone, so
+a stop in a later run should first be tried at a tighter chgtol.
 
 Threshold moved by the time step
 --------------------------------

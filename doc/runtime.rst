@@ -1,42 +1,123 @@
-CPU time of CI
-==============
+CPU time
+========
 
-The figures are from the CI run of `.ci/run` on a clean clone of the commit that holds the
-stage-1 equaliser to cycle 23, on a machine with 8 cores. Every ngspice run is single-threaded and
-had a core of its own, so its wall time is its CPU time.
+CI runs `signoff run` on signoff/poira.toml: the channel, wake-up, noise and power-down benches
+at tt, ss and ff, and the planted fault on the power-down bench. The offset and ripple benches,
+with their 20 and 10 mismatch samples a corner, run by `make mc` from bench/mc.toml, because
+together they need about three times the CPU of the rest.
+
+Every ngspice run is single-threaded. The seconds below are wall times of runs that had a core
+each on a machine with 8 cores, which is close to their CPU time.
+
+CI
+--
+
+@CI_TABLE@
+
+Cost of a conversion
+--------------------
+
+We measured a run of 12 conversions of the whole channel at tt (13.5 conversion times with the
+start) before and after the changes of this build, from the same deck. The two runs ran side by
+side on a loaded machine, so their seconds compare with each other and not with the tables
+above. Alone, the first one took 77.6 s earlier in the day, about 5.7 s a conversion.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Runs in CI
-     - Seconds each
-   * - channel (tt, ss, ff)
-     - 3
-     - 887 to 918
-   * - wakeup (tt, ss, ff)
-     - 3
-     - 742 to 785
-   * - noise (tt, ss, ff)
-     - 3
-     - 149 to 158
-   * - powerdown (tt, ss, ff)
-     - 3
-     - 41 to 47
-   * - planted fault sink_gate_pd (powerdown at three corners)
-     - 1
-     - 46 for the three
-   * - pytest (bench controller, channel scoring, make arguments)
-     - 1
-     - 10
+   * - Setting
+     - Newton iterations
+     - Time points
+     - CPU seconds
+   * - first build (sine clock, 5 ns step, generated phase drivers)
+     - 35,699
+     - 6,826
+     - 107
+   * - this build (chgtol = 1e-16 C)
+     - 55,965
+     - 13,239
+     - 134
 
-The whole run took 16 min 41 s of wall time and 96 min of CPU, builds included.
+The iterations of the same deck moved as follows with each change: the hand-written phase
+drivers 33,755, wire loads with a breakpoint at every clk crossing and a 10 ns step 34,361, a
+breakpoint at rising crossings only 31,680, the sharp clock drivers and the start from zero
+31,334, chgtol = 1e-15 C 41,443 and chgtol = 1e-16 C 55,965. An iteration got about a fifth
+cheaper with 33 transistors less in the phase drivers, but a conversion now costs about a quarter
+more CPU than before, about 7 s alone on this machine, not the 3 s we aimed at. Most of an
+iteration is the evaluation of about 240 PSP transistors (217 in the channel and 23 in the bench),
+and the time points sit at the clock and phase edges, which the circuit needs. The tighter chgtol
+is what stops the runaways of doc/failures.rst, so we keep it.
 
-A conversion of the whole channel costs about 9 s of CPU. Most of it is the evaluation of about
-250 PSP transistors, so the trapezoidal method at reltol=5e-4, xtrtol=7 and a sine clock are what
-brought a conversion down from about 40 s.
+Offset and ripple
+-----------------
 
-Benches left out of CI for time are run by hand with `bench/mc.toml`. At about 9 s a conversion,
-the offset row (20 samples at three corners, 17 conversions each) needs about 150 min of CPU,
-the ripple row (10 samples at three corners, 49 conversions each) about 250 min, and the
-channel at 1.3 MS/s three more runs of about 16 min.
+`signoff sim -j 8 bench/mc.toml offset ripple --corner tt,ss,ff` with chgtol = 1e-15 C (the step
+before the final 1e-16 C) took 29.4 minutes and 221 CPU-minutes, and all 90 runs completed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-minutes
+     - Figures
+   * - offset (15 conversions a train)
+     - 60
+     - 107
+     - mean plus three sigma 2236 uV at tt, 2732 at ss, 2641 at ff; sigma 720 to 882 uV; no
+       sample at the edge of the search
+   * - ripple (29 conversions a train)
+     - 30
+     - 115
+     - worst sample 518 uV at tt, 232 at ss, 537 at ff; 19 of 30 samples over 100 uV, most of
+       them read beyond the chords and extrapolated
+
+The ripple bench reads the shift from the latch inputs: one conversion a phase at the sample's own
+threshold, calibrated by chords of plus and minus 100 uV around it. We checked it once against the full search
+(bench/ripple_search.sp, 96 conversions, 2 uV steps over 256 uV around the sample's own
+threshold) on the worst tt sample and on one near the limit, from the same mismatch draws:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample (tt)
+     - Threshold without ripple, readout / search
+     - Worst shift, readout / search
+     - Shifts at phases 0 to 7, readout / search (uV)
+   * - 3
+     - 2 / -119 uV
+     - 518 (extrapolated) / 122 uV
+     - 13, 184, 35, -253, -275, 518, -14, -52 / 122, 54, 20, -62, 122, -54, -70, -6
+   * - 8
+     - 1022 / 1055 uV
+     - 96 / 66 uV
+     - -9, -24, -41, -94, 7, 96, 21, 18 / -14, -28, -66, -38, 26, 34, 54, -34
+
+The two methods do not agree. Even the thresholds without ripple differ, by 121 and 33 uV,
+although both are found by successive approximation, only with other histories. The channel
+keeps about 5 % of the previous conversion's input (design review, finding 19), so its threshold
+depends on what came before, and the readout, which reads single conversions after large steps of
+the chords, cannot be trusted at this level. Both methods put the worst sample over 100 uV. The
+readout stays the ripple bench because it fits about a third of the CPU of the search, and the
+check must be repeated once the memory of stage 1 is fixed.
+
+Random photon sequence
+----------------------
+
+`signoff sim bench/mc.toml random --corner tt,ss,ff` with chgtol = 1e-15 C: 100 scored
+conversions of Poisson arrivals (mean 1 electron, 1 mV an electron, fixed seed), after five
+warm-up conversions. All three runs completed with no bit wrong. The electron counts of the scored
+conversions, the same at every corner:
+
+    2 0 1 0 2 1 0 0 1 4 3 1 3 4 2 0 1 2 1 2 0 0 4 0 4 0 0 1 1 3 0 1 1 1 0 0 0 0 0 0
+    0 1 0 1 1 1 3 0 1 1 0 3 1 0 0 3 1 2 2 3 3 0 1 0 0 0 0 1 1 0 1 2 1 0 1 2 1 1 0 1
+    0 2 1 2 0 2 0 0 1 2 0 0 1 1 0 0 1 1 0 1
+
+and the bits, right at tt, ss and ff:
+
+    1 0 1 0 1 1 0 0 1 1 1 1 1 1 1 0 1 1 1 1 0 0 1 0 1 0 0 1 1 1 0 1 1 1 0 0 0 0 0 0
+    0 1 0 1 1 1 1 0 1 1 0 1 1 0 0 1 1 1 1 1 1 0 1 0 0 0 0 1 1 0 1 1 1 0 1 1 1 1 0 1
+    0 1 1 1 0 1 0 0 1 1 0 0 1 1 0 0 1 1 0 1
+
+In the same batch the channel at 1.3 MS/s read one bit wrong at tt and one at ff, and stopped at
+ss, the stop that led to chgtol = 1e-16 C (doc/failures.rst).

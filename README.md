@@ -40,31 +40,35 @@ SystemVerilog sequencer makes the phases from the row clock.
 
 ## Results
 
-Every figure below is from the schematic (hand-written netlists with estimated wire loads),
-simulated by `signoff sim signoff/poira.toml BENCH --corner C` on this configuration; CI measures
-the same rows again with `signoff run`. Nothing is drawn or extracted yet, and no mismatch
-sample has run in CI.
+Every figure below is from the schematic (hand-written netlists with estimated wire loads). CI
+measures the first seven rows with `signoff run`; the offset and ripple rows come from `make mc`
+at each corner (bench/mc.toml). The figures name the runs recorded in doc/runtime.rst. Nothing
+is drawn or extracted yet.
 
 | Row (specification) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | function_tt, bits wrong of 100 | 0 | 0 | | | met |
 | decisions, bits wrong of 100 | 0 | 0 | 0 | 0 | met |
-| active_power | 3 uW at tt | 2.43 uW | (1.80) | (3.28) | met |
-| powerdown, vdd + ibias + col + ref | 20 nA | 1.19 nA | 0.81 nA | 17.3 nA | met |
+| active_power | 3 uW at tt | 2.64 uW | (1.94) | (3.39) | met |
+| powerdown, vdd + ibias + col + ref | 20 nA | 1.21 nA | 0.70 nA | 17.5 nA | met |
 | wakeup, worst of eight releases | 2.6 us | 2.04 us | 2.04 us | 2.04 us | met |
-| noise, estimate | 100 uVrms | 140 | 135 | 159 | missed, open |
-| offset, mean + 3 sigma | 150 uV | | | | bench runs in `make mc`, open |
-| ripple | 100 uV | | | | bench runs in `make mc`, open |
-| decisions at 1.3 MS/s (stretch) | 0 | | | | bench runs outside CI, not run on this sequencer |
+| noise, estimate | 100 uVrms | 139 | 135 | 159 | missed, open |
+| offset, mean + 3 sigma of 20 samples | 150 uV | 2236 | 2732 | 2641 | missed, open (make mc) |
+| ripple, worst of 10 samples | 100 uV | 518 | 232 | 537 | missed, open (make mc) |
+| decisions at 1.3 MS/s (stretch) | 0 | 1 | run stopped | 1 | stretch, outside CI, run at chgtol 1e-15 |
 | model, sequencer bench and flow | | | | | not built yet |
+
+The offset samples have a sigma of 720 to 882 uV, and the ripple readings of most samples lie
+beyond the 100 uV chords of the ripple bench, so those figures are extrapolated. Both rows wait
+for the offset design of the signal path.
 
 The channel bench also prints the latch-input common mode and the gain of each stage, taken
 between a 0.7 and a 0.3 mV conversion (stage 4 is compressed at that input):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| cm_latch_v (lowest of 100) | 0.63 V | 0.63 V | 0.61 V |
-| stage gains 1 to 4 | 4.7, 8.1, 8.7, 6.5 | 4.4, 7.6, 8.7, 6.3 | 4.6, 8.0, 7.4, 6.2 |
+| cm_latch_v (lowest of 100) | 0.74 V | 0.68 V | 0.77 V |
+| stage gains 1 to 4 | 4.7, 8.0, 8.7, 6.6 | 4.4, 7.5, 8.7, 6.3 | 4.6, 7.9, 7.4, 6.9 |
 
 Open items, with their reasons, are listed in `signoff/pending`, and the design failures met so
 far in `doc/failures.rst`.
@@ -79,23 +83,26 @@ items, `signoff/pending`, which CI prints.
     make sim CORNER=tt TEMP=27     # the channel bench at one corner: the 100 bits and the errors
     make check                     # what CI runs: builds, pytest, signoff run on every configuration
 
-`make mc CORNER=ff` runs the offset and ripple benches with their mismatch samples, and
-`signoff sim bench/mc.toml channel_fast --corner tt` the channel at 1.3 MS/s; these do not fit
-the CI time yet. The targets `layout`, `pex`, `model`, `seq` and `datasheet` are not built yet
-and say so.
+`make mc CORNER=ff` runs the offset and ripple benches with their mismatch samples at one corner,
+and `signoff sim -j 8 bench/mc.toml channel_fast random ripple_search --corner tt` runs the
+channel at 1.3 MS/s, the seeded random photon sequence and the full ripple search. These do not fit
+the CPU time of CI (doc/runtime.rst). The targets `layout`, `pex`, `model`, `seq` and `datasheet`
+are not built yet and say so.
 
 The benches need ngspice 45 with d_cosim. Both co-simulated models are relinked to export only
 their entry point, because ngspice loads every d_cosim library into one symbol space, and the
 bench controller takes irreversible place 2, because two instances at the same place crash
-ngspice.
+ngspice. Every bench starts from zero with `uic`, sets a breakpoint after each rising clk crossing,
+and runs with chgtol = 1e-16 C, below the charge of every latch and flip-flop node; without these
+the runs stopped now and then with "timestep too small" (doc/failures.rst).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file, hand-written subcircuits (the phase drivers come from spice/phase_drivers.py) |
+| spice/ | one block a file, hand-written subcircuits |
 | rtl/ | the sequencer and its d_cosim build |
-| bench/ | the ngspice benches, the bench pixel, bias and ripple sources and the bench controller |
+| bench/ | the ngspice benches, the bench pixel, bias and ripple sources, the bench controller and the ripple readout (ripple_shift.py) |
 | signoff/ | the configuration, the locked limits and the open items |
-| tests/ | pytest of the bench controller and its cases, and the planted faults |
+| tests/ | pytest of the bench controller, the deck scoring and the ripple readout, their cases, and the planted faults |
 | doc/ | design review, design failures and CPU time |
