@@ -46,10 +46,12 @@ iprobe_o4 0 xdut.outp pwl(0 0 {c_o4} 0 {c_o4+1n} {q_o4/4n} {c_o4+4n} {q_o4/4n} {
 * COLUMN LINE FOR .NOISE
 * The sink takes an ideal 1 uA, so the bench bias source adds no noise. Noiseless 1 nS
 * transconductors hold the floating diffusion and the gate nodes at the levels the transient
-* gives, and leave them floating in the column band as they are when sampled.
+* gives, and leave them floating in the column band as they are when sampled. The sink's output
+* gates are held through both samples, so a stronger one holds them at their transient level
+* against the leakage at ff.
 inoise_bias array noise_ibias 1u
 xnoise_pixel noise_col array 0 0 0 0 pixel
-xnoise_sink noise_ibias noise_col array 0 array 0 column_sink
+xnoise_sink noise_ibias noise_col array 0 0 array 0 column_sink
 cnoise_wire noise_col 0 20f
 xnoise_caps noise_col noise_ref noise_gp noise_gn input_caps
 vnoise_ref noise_ref 0 dc 0.6 ac 1
@@ -58,9 +60,11 @@ vnoise_fd noise_fd_level 0 1.1
 gnoise_gp noise_gp 0 noise_gp noise_gate_level 1n
 gnoise_gn noise_gn 0 noise_gn noise_gate_level 1n
 vnoise_gate noise_gate_level 0 0.2
+gnoise_hold xnoise_sink.gate_out 0 xnoise_sink.gate_out noise_hold_level 100n
+vnoise_hold noise_hold_level 0 0.4
 
 .control
-save v(sync) v(col) v(ref) v(kelvin) v(xpixel.fd) v(xdut.dio1_p) v(xdut.kick1_p)
+save v(sync) v(col) v(ref) v(kelvin) v(xpixel.fd) v(xdut.dio1_p) v(xdut.kick1_p) v(xdut.xsink.gate_out)
 save v(xdut.g1p) v(xdut.g1n) v(xdut.xcascade.xs1.s) v(xdut.xcascade.o1p) v(xdut.xcascade.o1n)
 save v(xdut.xcascade.g2p) v(xdut.xcascade.g2n) v(xdut.xcascade.xs2.s) v(xdut.xcascade.o2p) v(xdut.xcascade.o2n)
 save v(xdut.xcascade.g3p) v(xdut.xcascade.g3n) v(xdut.xcascade.xs3.s) v(xdut.xcascade.o3p) v(xdut.xcascade.o3n)
@@ -327,84 +331,66 @@ if nut = 0
   set failed = 1
 end
 
-* PARTS AND TOTAL
-let kt = 1.380649e-23*kelvin
-let q = 1.602176634e-19
-let reset1 = sqrt(kt/cgate1)/gain1
-let transfer1 = 2*nut*sqrt(q/charge1)/gain1
-let later2 = (kt/cg2 + (2*nut)^2*q/charge2)/gain2^2
-let later3 = (kt/cg3 + (2*nut)^2*q/charge3)/gain3^2
-let later4 = (kt/cg4 + (2*nut)^2*q/charge4)/gain4^2
-let later = sqrt(later2 + later3 + later4)
-
-* StrongARM with 1x0.5 um inputs and a few fF on its integrating nodes is taken at 1 mVrms at
-* its inputs, above what kT/C of those nodes over the input-pair gain gives. It is referred
-* through the gain measured to the latch inputs, which stage 4 compresses at these inputs.
-let latch = 1m/gain_latch
-
 * COLUMN
 * The stage-1 gate samples the column when its diode reset ends and again when stage 1 fires.
-* Weighting the spectrum by 2*(1 - cos(2*pi*f*dt)) doubles the power of white noise and drops
-* what the two samples share, the flicker noise and the drift of the floating diffusion.
 meas tran t_open when v(xdut.dio1_p)=0.6 fall=1 td=$&t_b
 meas tran t_kick when v(xdut.kick1_p)=0.6 fall=1 td=$&t_b
 let t_level = t_b + 11*tclk - 2n
 meas tran fd_level find v(xpixel.fd) at=$&t_level
 meas tran gate_level find v(xdut.g1p) at=$&t_level
+let t_level = t_b + 13*tclk
+meas tran hold_level find v(xdut.xsink.gate_out) at=$&t_level
 let dt = t_kick - t_open
-set spacing = "$&dt"
-set tran_plot = $curplot
-reset
-alter vnoise_fd dc = fd_level
-alter vnoise_gate dc = gate_level
-noise v(noise_col) vnoise_ref dec 20 1k 10G
-setplot noise1
-let dt = $spacing
-let weighted = 2*(1 - cos(2*pi*frequency*dt))*onoise_spectrum^2
-let points = length(frequency)
-let power = 0
-let index = 1
-while index < points
-  let power = power + 0.5*(weighted[index] + weighted[index - 1])*(frequency[index] - frequency[index - 1])
-  let index = index + 1
-end
-set column = "$&power"
-setplot $tran_plot
-let column = sqrt($column)
+echo "sample spacing $&dt s, floating diffusion $&fd_level V, stage-1 gate $&gate_level V, sink gate $&hold_level V"
 
-* REPORT
+* READINGS
 echo "gains to the stage gates: $&gain1 $&gain2 $&gain3 $&gain4, to the latch: $&gain_latch"
 echo "gate capacitances (F): $&cgate1 $&cg2 $&cg3 $&cg4, input capacitor $&cinput"
 echo "drain capacitances (F): $&co1 $&co2 $&co3 $&co4"
 echo "transferred charge (C): $&charge1 $&charge2 $&charge3 $&charge4"
 echo "n*UT (V): $&slope1 $&slope2 $&slope3 $&slope4, used $&nut, UT $&ut"
-echo "sample spacing $&dt s, floating diffusion $&fd_level V, stage-1 gate $&gate_level V"
-let noise = sqrt(column^2 + reset1^2 + transfer1^2 + later^2 + latch^2)
-let col_uvrms = 1e6*column
-let reset_uvrms = 1e6*reset1
-let transfer_uvrms = 1e6*transfer1
-let later_uvrms = 1e6*later
-let latch_uvrms = 1e6*latch
-let noise_uvrms = 1e6*noise
-
-* A missing vector makes a comparison false, so every part is checked before it is printed.
-let sane = 1
-foreach part col_uvrms reset_uvrms transfer_uvrms later_uvrms latch_uvrms noise_uvrms
-  if $part > 0 and $part < 1e5
-    let sane = sane
-  else
-    let sane = 0
-  end
-end
-if $failed = 0 and sane = 1
-  echo "col_uvrms = $&col_uvrms"
-  echo "reset_uvrms = $&reset_uvrms"
-  echo "transfer_uvrms = $&transfer_uvrms"
-  echo "later_uvrms = $&later_uvrms"
-  echo "latch_uvrms = $&latch_uvrms"
-  echo "noise_uvrms = $&noise_uvrms"
+echo "" > noise_parts.txt
+echo "" > noise_spectra.txt
+if $failed = 0
+  echo "gain1 $&gain1" >> noise_parts.txt
+  echo "gain2 $&gain2" >> noise_parts.txt
+  echo "gain3 $&gain3" >> noise_parts.txt
+  echo "gain4 $&gain4" >> noise_parts.txt
+  echo "gain_latch $&gain_latch" >> noise_parts.txt
+  echo "cgate1 $&cgate1" >> noise_parts.txt
+  echo "cg2 $&cg2" >> noise_parts.txt
+  echo "cg3 $&cg3" >> noise_parts.txt
+  echo "cg4 $&cg4" >> noise_parts.txt
+  echo "co2 $&co2" >> noise_parts.txt
+  echo "co3 $&co3" >> noise_parts.txt
+  echo "co4 $&co4" >> noise_parts.txt
+  echo "charge1 $&charge1" >> noise_parts.txt
+  echo "charge2 $&charge2" >> noise_parts.txt
+  echo "charge3 $&charge3" >> noise_parts.txt
+  echo "charge4 $&charge4" >> noise_parts.txt
+  echo "nut $&nut" >> noise_parts.txt
+  echo "kelvin $&kelvin" >> noise_parts.txt
+  echo "dt $&dt" >> noise_parts.txt
 else
-  echo "Error: a measurement failed or is out of range, no noise figure is printed"
+  echo "Error: a measurement failed or is out of range, no noise parts are written"
+end
+
+* SPECTRA
+* The pixel's own devices are summed apart, because the bench pixel's noise is not the channel's.
+reset
+alter vnoise_fd dc = fd_level
+alter vnoise_gate dc = gate_level
+alter vnoise_hold dc = hold_level
+noise v(noise_col) vnoise_ref dec 50 1k 10G 1
+setplot noise1
+let pixel_power = onoise_n.xnoise_pixel.xmrst.nsg13_lv_nmos^2 + onoise_n.xnoise_pixel.xmsf.nsg13_lv_nmos^2
+let pixel_power = pixel_power + onoise_n.xnoise_pixel.xmsel.nsg13_lv_nmos^2
+let pixel_power = pixel_power + onoise_r.xnoise_pixel.rinject^2 + onoise_r.xnoise_pixel.rrst_drive^2
+let pixel_spectrum = sqrt(pixel_power)
+set wr_singlescale
+set wr_vecnames
+if $failed = 0
+  wrdata noise_spectra.txt onoise_spectrum pixel_spectrum
 end
 .endc
 .end

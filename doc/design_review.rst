@@ -132,7 +132,9 @@ part of the build that will cover it.
        samples, against 150 uV for the mean plus three sigma.
      - blocks offset
      - Not fixed yet: the offset design of the signal path comes next. The offset bench now
-       searches col - ref signed around zero, so every sample gives a figure.
+       searches col - ref signed around zero, so every sample gives a figure. On the worst tt
+       sample stage 1 carries nine tenths of the offset, the columns 140 to 300 uV, the short
+       restart of stage 1 500 uV and what is left of stage 1 about 430 uV (doc/failures.rst).
      - offset bench with 20 samples at tt, ss and ff by make mc (row open in signoff/pending)
    * - 14
      - The offset search covered 0 to 4095 uV, so a threshold below zero read exactly -500 uV, and
@@ -149,16 +151,21 @@ part of the build that will cover it.
        ripple sample and the 1.3 MS/s bench.
      - every row with mismatch or another input is unprovable
      - The stops were Newton runaways at the latch and flip-flop clock edges, where the default
-       chgtol let the time step cross a regenerative edge in one step. chgtol = 1e-15 C, sharp
+       chgtol let the time step cross a regenerative edge in one step. chgtol = 3e-16 C, sharp
        clock drivers, wire loads on every phase net and inner stack node, a breakpoint after every
        rising clk crossing with 10 ps bridge delays, and a start from zero. See doc/failures.rst.
      - random photon runs at tt, ss and ff; every run of CI and of make mc (doc/runtime.rst)
    * - 16
      - The noise figure holds the bench pixel's own follower, more than the whole row.
      - blocks noise
-     - Not fixed yet: the noise design and the split of the noise figure come with the offset
-       design.
-     - noise bench at every corner (row open in signoff/pending)
+     - The noise bench prints the bench pixel apart from the channel, and counts the second
+       precharges of stages 2 to 4. The sink's output gates are held from the stage-1 diode
+       opening to the end of the stage-1 fire, which takes its reference side out: the channel's
+       own noise is 76, 74 and 88 uVrms at tt, ss and ff. Longer lower devices in the sink, to
+       lower its transconductance, cut the column part only from 39.6 to 36.9 uV (6 um) or
+       35.1 uV (10 um) at tt and left the upper device 56 or 13 mV from saturation at ss
+       (scratch .noise of the column), so the sizes stay.
+     - noise bench at every corner in CI, tests/test_noise_sum.py
    * - 17
      - CI took 118 CPU-minutes without the mismatch rows, and a conversion cost about 9 s.
      - offset and ripple could not run in CI

@@ -132,11 +132,12 @@ in gmin stepping, source stepping and ngspice's transient fallback.
 
 Fix:
 
-- chgtol = 1e-16 C, a tighter tolerance than the default. At 1e-15 C the latch decision of the
+- chgtol = 3e-16 C, a tighter tolerance than the default. At 1e-15 C the latch decision of the
   same ff sample already spans 26 time points in 2.5 ns, but one of 108 runs still stopped (the
   channel at 1.3 MS/s at ss, at 5.23 us, with the latch output at 3.1 V in the diverged iterate
-  after xfer fell), and at 1e-16 C that run goes through. It costs about half again as many
-  iterations.
+  after xfer fell), and at 3e-16 C that run goes through. It costs about half again as many
+  iterations as the default. 1e-16 C went through as well, but took another 15 % of iterations
+  and a whole CI run of 151 CPU-minutes, over the budget of doc/runtime.rst.
 - lat_p and xfer_p come from a driver with three minimum-L PMOS in series, which rises in about
   0.4 ns at ff. The powerdown bench at ff reads 17.5 nA, against 16.3 nA with the long-L drivers.
 - Every phase net carries an estimated wire load (10 fF for the stage-1 and shared lines, 5 fF for
@@ -154,6 +155,75 @@ at 1.3 MS/s at tt and ff (doc/runtime.rst). The other settings are those of the 
 (trapezoidal rule, reltol = 5e-4, xtrtol = 7). The stops are a property of the simulation, not
 of the circuit, and a tighter tolerance makes them rarer without a proof that they are gone, so
 a stop in a later run should first be tried at a tighter chgtol.
+
+Offset with mismatch, split by mechanism
+----------------------------------------
+
+With the kit's mismatch the threshold of the first build is far off: mean plus three sigma of
+2236 uV at tt in `make mc` (doc/runtime.rst). We took the worst tt sample (sample 9, -1354 uV at
+chgtol = 3e-16 C) and ran its offset train again in scratch copies of its sign-off deck with the
+stage nodes saved. In the last conversion of the search, the input sits at the threshold, so each
+stage's output difference at the end of its window, divided by the nominal stage gains of the
+channel bench at tt (4.7, 8.0, 8.7 and 6.6), gives what each stage adds, referred to the stage-1
+gates:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (sample 9, tt)
+     - Offset (uV)
+     - Stage 1 with the column
+     - Stage 2
+     - Stage 3
+     - Stage 4
+   * - as built
+     - -1354
+     - -1047
+     - -103
+     - -9
+     - 9
+   * - no mismatch in the bench pixels, both sinks and the bias sources
+     - -1214
+     - -983
+     - -125
+     - 13
+     - -13
+   * - stage-1 pull-up 1 x 0.13 um instead of 0.3 x 1 um
+     - -850
+     - -575
+     - -116
+     - 5
+     - -4
+   * - both
+     - -546
+     - -431
+     - -109
+     - -3
+     - 3
+
+The stage columns are referred to the stage-1 gates and add up to about 85 % of the offset, which
+is referred to the pixel step. The rest lies in the pixel follower's gain and the column's
+settling between the diode opening and the fire. Mismatch was switched off with mm_ok = 0, and
+the bench devices were moved behind the channel in the netlist with unmatched copies left in their
+place, so every channel device kept its own draw (checked on the printed delvto of four devices).
+
+- Stage 1 carries about nine tenths of the offset. Stage 2 adds about 110 uV, and stages 3, 4
+  and the latch about 10 uV each.
+- The columns (mechanism a of the review) account for 140 uV alone and 300 uV once the pull-up is
+  strong.
+- The short restart of stage 1 (mechanism b) accounts for 500 uV. The stronger pull-up lifts the
+  gates further before they are equalised, and the stored gate difference moves from 8.13 to
+  8.55 mV, closer to the pair's threshold difference of 9.52 mV. A 4 x 0.13 um pull-up gives the
+  same -850 uV, so the lift is complete at 1 um. The lift costs supply charge through the 4 pF input
+  capacitors, about 0.7 uW for every 100 mV at 768 kS/s by estimate (not run), so it cannot
+  stay as the fix.
+- What is left with both removed, about 430 uV at the stage-1 gates, we take to be stage 1's pair
+  strength in its moderate-inversion fire (mechanism c, not split off by a run of its own). It is
+  far above the review's estimate of about 90 uV, in a sample whose pair has a threshold
+  difference of 9.5 mV.
+
+No fix yet: the offset design of the signal path comes next, and the correlated double fire of
+stage 1 is meant to cancel b and c together.
 
 Threshold moved by the time step
 --------------------------------

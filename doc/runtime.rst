@@ -19,8 +19,8 @@ Cost of a conversion
 
 We measured a run of 12 conversions of the whole channel at tt (13.5 conversion times with the
 start) before and after the changes of this build, from the same deck. The two runs ran side by
-side on a loaded machine, so their seconds compare with each other and not with the tables
-above. Alone, the first one took 77.6 s earlier in the day, about 5.7 s a conversion.
+side with a third ngspice run on the machine, so their seconds compare with each other and not
+with the tables above.
 
 .. list-table::
    :header-rows: 1
@@ -30,29 +30,45 @@ above. Alone, the first one took 77.6 s earlier in the day, about 5.7 s a conver
      - Time points
      - CPU seconds
    * - first build (sine clock, 5 ns step, generated phase drivers)
-     - 35,699
+     - 36,028
      - 6,826
-     - 107
-   * - this build (chgtol = 1e-16 C)
-     - 55,965
-     - 13,239
-     - 134
+     - 88
+   * - this build (chgtol = 3e-16 C)
+     - 48,785
+     - 11,119
+     - 110
 
 The iterations of the same deck moved as follows with each change: the hand-written phase
 drivers 33,755, wire loads with a breakpoint at every clk crossing and a 10 ns step 34,361, a
 breakpoint at rising crossings only 31,680, the sharp clock drivers and the start from zero
-31,334, chgtol = 1e-15 C 41,443 and chgtol = 1e-16 C 55,965. An iteration got about a fifth
-cheaper with 33 transistors less in the phase drivers, but a conversion now costs about a quarter
-more CPU than before, about 7 s alone on this machine, not the 3 s we aimed at. Most of an
-iteration is the evaluation of about 240 PSP transistors (217 in the channel and 23 in the bench),
-and the time points sit at the clock and phase edges, which the circuit needs. The tighter chgtol
-is what stops the runaways of doc/failures.rst, so we keep it.
+31,334, chgtol = 1e-15 C 41,443, chgtol = 3e-16 C 48,785 and chgtol = 1e-16 C 55,965. An
+iteration got about a fifth cheaper with 33 transistors less in the phase drivers, but a
+conversion now costs about a quarter more CPU than before: 6.7 s alone on this machine (91 s for
+the deck), not the 3 s we aimed at.
+
+We stop here for the following reasons, each measured on the same deck:
+
+- A perf profile of four conversions puts 61 % of the CPU in the PSP model's evaluation and 18 %
+  in the maths library that it calls, so about four fifths of the time is the evaluation of about
+  240 PSP transistors (217 in the channel and 23 in the bench) at each Newton iteration. The
+  matrix and the rest of ngspice take 17 %, and the two co-simulated models under 0.1 %.
+- The accepted time points sit at the clock and phase edges. The eight quiet cycles of a
+  conversion take 7 points each, and the busy cycles 15 to 58, 845 points a conversion in all,
+  with about a quarter of the tried steps rejected by the truncation error.
+- KLU instead of Sparse 1.3 ran the same 48,785 iterations in the same time (112 against 112 s,
+  side by side), itl4 = 25 changed nothing (no step fails Newton), and a 20 ns print step saved
+  5 % of the iterations and no CPU.
+- chgtol = 3e-16 C costs 56 % more iterations than the default chgtol on the same deck (31,334),
+  and it is what stops the runaways of doc/failures.rst, so we keep it.
+
+The 60 offset and 30 ripple trains alone took 221 CPU-minutes at chgtol = 1e-15 C (below), so
+they cannot join CI within its 150 CPU-minutes at this cost a conversion.
 
 Offset and ripple
 -----------------
 
 `signoff sim -j 8 bench/mc.toml offset ripple --corner tt,ss,ff` with chgtol = 1e-15 C (the step
-before the final 1e-16 C) took 29.4 minutes and 221 CPU-minutes, and all 90 runs completed.
+before the final 3e-16 C) took 29.4 minutes and 221 CPU-minutes, and all 90 runs completed.
 
 .. list-table::
    :header-rows: 1
@@ -120,4 +136,4 @@ and the bits, right at tt, ss and ff:
     0 1 1 1 0 1 0 0 1 1 0 0 1 1 0 0 1 1 0 1
 
 In the same batch the channel at 1.3 MS/s read one bit wrong at tt and one at ff, and stopped at
-ss, the stop that led to chgtol = 1e-16 C (doc/failures.rst).
+ss, the stop that led to the tighter chgtol (doc/failures.rst).

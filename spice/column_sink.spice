@@ -1,4 +1,4 @@
-.subckt column_sink ibias col en en_b vdd vss
+.subckt column_sink ibias col en en_b hold vdd vss
 
 * DIODE SWITCH
 xm1 ibias en diode_mid vss sg13_lv_nmos w=0.3u l=0.13u $ carries no dc current, stacked for low leakage
@@ -13,17 +13,24 @@ xm5 ibias gate ref_mid vss sg13_lv_nmos w=20u l=3u $ W/L 29 times that of xm6, w
 xm6 ref_mid gate ref_foot vss sg13_lv_nmos w=0.7u l=3u
 xm7 ref_foot en vss vss sg13_lv_nmos w=0.3u l=0.13u
 
+* HOLD
+* The output gates are held from the stage-1 diode opening to the end of its fire, so the noise
+* of the reference side is the same in both samples of the column and drops out. The output
+* gates float in power-down, where the footers keep the sink off.
+xm14 gate hold gate_out vss sg13_lv_nmos w=0.3u l=0.13u
+
 * OUTPUT
-xm8 col gate out_mid vss sg13_lv_nmos w=20u l=3u
-xm9 col gate out_mid vss sg13_lv_nmos w=20u l=3u
-xm10 out_mid gate out_foot vss sg13_lv_nmos w=0.7u l=3u
-xm11 out_mid gate out_foot vss sg13_lv_nmos w=0.7u l=3u
+xm8 col gate_out out_mid vss sg13_lv_nmos w=20u l=3u
+xm9 col gate_out out_mid vss sg13_lv_nmos w=20u l=3u
+xm10 out_mid gate_out out_foot vss sg13_lv_nmos w=0.7u l=3u
+xm11 out_mid gate_out out_foot vss sg13_lv_nmos w=0.7u l=3u
 xm12 out_foot en vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum L footer cuts the off-state leakage of the long devices
 xm13 out_foot en vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * WIRE LOAD ESTIMATE
 cw1 diode_mid vss 1f
-cw2 gate vss 5f
+cw2 gate vss 2f
+cw7 gate_out vss 5f
 cw3 ref_mid vss 2f
 cw4 ref_foot vss 1f
 cw5 out_mid vss 3f

@@ -39,7 +39,7 @@ xlatch outn outp lat_p decision decision_n vdd vss strongarm $ the column side e
 xflop decision xfer_p xfer_n dout vdd vss psff
 
 * COLUMN SINK
-xsink ibias col sink_p sink_n vdd vss column_sink
+xsink ibias col sink_p sink_n dio1_p vdd vss column_sink
 
 * WIRE LOAD ESTIMATE
 cw_eq1_p eq1_p vss 10f
