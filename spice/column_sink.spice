@@ -15,9 +15,10 @@ xm7 ref_foot en vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * HOLD
 * The output gates are held from the stage-1 diode opening to the end of its fire, so the noise
-* of the reference side is the same in both samples of the column and drops out. The output
-* gates float in power-down, where the footers keep the sink off.
+* of the reference side is the same in both samples of the column and drops out.
 xm14 gate hold gate_out vss sg13_lv_nmos w=0.3u l=0.13u
+xm15 gate_out en_b clamp_mid vss sg13_lv_nmos w=0.3u l=0.13u $ stacked, so the held gates droop little at ff
+xm16 clamp_mid en_b vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * OUTPUT
 xm8 col gate_out out_mid vss sg13_lv_nmos w=20u l=3u
@@ -30,10 +31,11 @@ xm13 out_foot en vss vss sg13_lv_nmos w=0.3u l=0.13u
 * WIRE LOAD ESTIMATE
 cw1 diode_mid vss 1f
 cw2 gate vss 2f
-cw7 gate_out vss 5f
 cw3 ref_mid vss 2f
 cw4 ref_foot vss 1f
 cw5 out_mid vss 3f
 cw6 out_foot vss 2f
+cw7 gate_out vss 5f
+cw8 clamp_mid vss 0.5f
 
 .ends column_sink
