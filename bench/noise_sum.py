@@ -3,6 +3,8 @@ import os
 import sys
 from pathlib import Path
 
+from named_values import read_named_values
+
 PARTS = "noise_parts.txt"
 SPECTRA = "noise_spectra.txt"
 PART_NAMES = ["gain1", "gain2", "gain3", "gain4", "gain_latch", "cgate1", "cg2", "cg3", "cg4",
@@ -26,32 +28,7 @@ class NoiseError(ValueError):
 
 def read_parts(path):
     """The deck's scalar readings (SI units) by name."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise NoiseError(f"no noise parts: {error}") from None
-
-    parts = {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2 or words[0] not in PART_NAMES:
-            raise NoiseError(f"unreadable line in {path}: {line!r}")
-        if words[0] in parts:
-            raise NoiseError(f"{words[0]} is read twice in {path}")
-        try:
-            value = float(words[1])
-        except ValueError:
-            raise NoiseError(f"{words[0]} is not a number in {path}: {words[1]!r}") from None
-        if not math.isfinite(value) or value <= 0:
-            raise NoiseError(f"{words[0]} must be a positive number in {path}, not {words[1]}")
-        parts[words[0]] = value
-
-    missing = [name for name in PART_NAMES if name not in parts]
-    if missing:
-        raise NoiseError(f"missing noise parts in {path}: {', '.join(missing)}")
-    return parts
+    return read_named_values(path, PART_NAMES, NoiseError, "noise parts", positive=True)
 
 
 def read_spectra(path):

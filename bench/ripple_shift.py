@@ -3,6 +3,8 @@ import os
 import sys
 from pathlib import Path
 
+from named_values import read_named_values
+
 READINGS = "latch_inputs.txt"
 CHORD_UV = 100.0
 PHASES = 8
@@ -19,32 +21,7 @@ class ReadoutError(ValueError):
 
 def read_latch_inputs(path):
     """The latch-input differences outp - outn (V) that the deck wrote, by name."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise ReadoutError(f"no latch-input readings: {error}") from None
-
-    readings = {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2 or words[0] not in NAMES:
-            raise ReadoutError(f"unreadable line in {path}: {line!r}")
-        if words[0] in readings:
-            raise ReadoutError(f"{words[0]} is read twice in {path}")
-        try:
-            value = float(words[1])
-        except ValueError:
-            raise ReadoutError(f"{words[0]} is not a number in {path}: {words[1]!r}") from None
-        if not math.isfinite(value):
-            raise ReadoutError(f"{words[0]} is not finite in {path}")
-        readings[words[0]] = value
-
-    missing = [name for name in NAMES if name not in readings]
-    if missing:
-        raise ReadoutError(f"missing latch-input readings in {path}: {', '.join(missing)}")
-    return readings
+    return read_named_values(path, NAMES, ReadoutError, "latch-input readings")
 
 
 def threshold_shifts(readings):

@@ -225,6 +225,23 @@ place, so every channel device kept its own draw (checked on the printed delvto 
 No fix yet: the offset design of the signal path comes next, and the correlated double fire of
 stage 1 is meant to cancel b and c together.
 
+Wake-up at the fast crossings with the sink hold
+------------------------------------------------
+
+The first version of the sink hold left the output gates floating in power-down, where the footers
+keep the sink off. At 85 C they drifted to 0.43 V over the 20 us of power-down, above their
+operating point of 0.32 V, and at the release they shared that charge with the clamped diode
+side. Both sinks started with a large current, and the column and the reference settled apart, by
+up to 1.85 mV ten cycles after the release (scratch run of the wake-up bench at ff, 1.08 V, 85 C,
+with the nodes saved). Stage 1 stored part of that settling, and the first conversion after a
+release read the 700 uV step as 0 at ff with 1.08 V and at ff with wcs passives, which the
+wake-up bench scores as 7.26 us. The same bench without the hold read 2.04 us at ff with 1.08 V,
+and a scratch sequencer that gave the first conversion the whole stage-1 diode settle did not help.
+
+Fix: two stacked NMOS clamp the output gates to vss in power-down, so they start from zero with
+the diode side. The stack keeps the leakage off the held gates at ff. The wake-up bench reads
+2.04 us at both crossings again (bench/crossings.toml).
+
 Threshold moved by the time step
 --------------------------------
 

@@ -64,6 +64,60 @@ We stop here for the following reasons, each measured on the same deck:
 The 60 offset and 30 ripple trains alone took 221 CPU-minutes at chgtol = 1e-15 C (below), so
 they cannot join CI within its 150 CPU-minutes at this cost a conversion.
 
+Corner crossings
+----------------
+
+`signoff sim -j 8 bench/crossings.toml channel noise powerdown wakeup --corner
+ff_low,ss_high,ss_bcs,ff_wcs` runs the whole channel outside CI at the crossings that the
+specification's ranges allow. The channel runs are from before the power-down clamp of the sink's
+held gates, which is off while the channel runs; the other figures are from the final design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, supply, temperature, passives
+     - Bits wrong of 100
+     - Active power (uW)
+     - Noise of the channel (uVrms)
+     - Power-down (nA)
+     - Wake-up (us)
+   * - ff_low
+     - ff, 1.08 V, 85 C, bcs
+     - 0
+     - 2.02
+     - 99.0
+     - 15.0
+     - 2.04
+   * - ss_high
+     - ss, 1.32 V, 0 C, wcs
+     - 0
+     - 3.41
+     - 65.7
+     - 0.80
+     - 2.04
+   * - ss_bcs
+     - ss, 1.08 V, 0 C, bcs
+     - 0
+     - 1.80
+     - 77.6
+     - 0.68
+     - 2.04
+   * - ff_wcs
+     - ff, 1.32 V, 85 C, wcs
+     - 0
+     - 3.63
+     - 83.2
+     - 17.7
+     - 2.04
+
+Every row holds at every crossing. The noise at ff with 1.08 V is 1 uV inside its row, with the
+partition noise of stage 1 (59 uV) and the later stages (53 uV) the largest parts, because the
+stage gains are lowest there. Active power is a row at typical only, so the 3.41 and 3.63 uW at
+1.32 V are recorded and not held to it. The first run found the wake-up missed at ff with 1.08 V
+and at ff with wcs passives (7.26 us), which the power-down clamp of the sink's held gates mended
+(doc/failures.rst).
+
 Offset and ripple
 -----------------
 

@@ -103,8 +103,10 @@ items, `signoff/pending`, which CI prints.
 
 `make mc CORNER=ff` runs the offset and ripple benches with their mismatch samples at one corner,
 and `signoff sim -j 8 bench/mc.toml channel_fast random ripple_search --corner tt` runs the
-channel at 1.3 MS/s, the seeded random photon sequence and the full ripple search. These do not fit
-the CPU time of CI (doc/runtime.rst). The targets `layout`, `pex`, `model`, `seq` and `datasheet`
+channel at 1.3 MS/s, the seeded random photon sequence and the full ripple search, and
+`signoff sim -j 8 bench/crossings.toml channel noise powerdown wakeup --corner
+ff_low,ss_high,ss_bcs,ff_wcs` runs the corner crossings. These do not fit the CPU time of CI
+(doc/runtime.rst). The targets `layout`, `pex`, `model`, `seq` and `datasheet`
 are not built yet and say so.
 
 The benches need ngspice 45 with d_cosim. Both co-simulated models are relinked to export only
