@@ -159,10 +159,11 @@ a stop in a later run should first be tried at a tighter chgtol.
 Offset with mismatch, split by mechanism
 ----------------------------------------
 
-With the kit's mismatch the threshold of the first build is far off: mean plus three sigma of
-2236 uV at tt in `make mc` (doc/runtime.rst). We took the worst tt sample (sample 9, -1354 uV at
-chgtol = 3e-16 C) and ran its offset train again in scratch copies of its sign-off deck with the
-stage nodes saved. In the last conversion of the search, the input sits at the threshold, so each
+With the kit's mismatch the threshold is far off: mean plus three sigma of 2236 uV at tt in the
+`make mc` run before the sink hold (doc/runtime.rst). We took that run's worst tt sample (sample 9,
+-1354 uV at chgtol = 3e-16 C) and ran its offset train again in scratch copies of its sign-off
+deck with the stage nodes saved. The sink hold later added devices ahead of the channel in the
+netlist, so the samples of later runs draw other mismatch and their numbers do not match these. In the last conversion of the search, the input sits at the threshold, so each
 stage's output difference at the end of its window, divided by the nominal stage gains of the
 channel bench at tt (4.7, 8.0, 8.7 and 6.6), gives what each stage adds, referred to the stage-1
 gates:

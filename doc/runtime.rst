@@ -121,8 +121,10 @@ and at ff with wcs passives (7.26 us), which the power-down clamp of the sink's 
 Offset and ripple
 -----------------
 
-`signoff sim -j 8 bench/mc.toml offset ripple --corner tt,ss,ff` with chgtol = 1e-15 C (the step
-before the final 3e-16 C) took 29.4 minutes and 221 CPU-minutes, and all 90 runs completed.
+`signoff sim -j 6 bench/mc.toml offset ripple --corner tt,ss,ff` on the final design (chgtol =
+3e-16 C, sink hold) took 46.2 minutes beside two other runs and 274 CPU-minutes. Every ngspice
+run completed. The sink hold added devices ahead of the channel in the netlist, so these samples
+draw other mismatch than those of the run before it.
 
 .. list-table::
    :header-rows: 1
@@ -133,19 +135,26 @@ before the final 3e-16 C) took 29.4 minutes and 221 CPU-minutes, and all 90 runs
      - Figures
    * - offset (15 conversions a train)
      - 60
-     - 107
-     - mean plus three sigma 2236 uV at tt, 2732 at ss, 2641 at ff; sigma 720 to 882 uV; no
-       sample at the edge of the search
+     - 131
+     - mean plus three sigma 2201 uV at tt, 2871 at ss, 2682 at ff; sigma 719, 948 and 870 uV;
+       sample 20 at ss and at ff at the lower edge of the search (-2048 uV), so those two sigmas
+       are low
    * - ripple (29 conversions a train)
      - 30
-     - 115
-     - worst sample 518 uV at tt, 232 at ss, 537 at ff; 19 of 30 samples over 100 uV, most of
-       them read beyond the chords and extrapolated
+     - 143
+     - worst sample 227 uV at tt, 611 at ss, 498 at ff, each read beyond the chords and
+       extrapolated; 14 of 28 samples over 100 uV; at ss samples 2 and 3 gave no figure, because
+       their chord gains differ in sign
+
+The run before it, at chgtol = 1e-15 C and before the sink hold, took 29.4 minutes and 221
+CPU-minutes on 8 cores and gave 2236, 2732 and 2641 uV for the offset and 518, 232 and 537 uV for
+the worst ripple sample.
 
 The ripple bench reads the shift from the latch inputs: one conversion a phase at the sample's own
 threshold, calibrated by chords of plus and minus 100 uV around it. We checked it once against the full search
 (bench/ripple_search.sp, 96 conversions, 2 uV steps over 256 uV around the sample's own
-threshold) on the worst tt sample and on one near the limit, from the same mismatch draws:
+threshold) on the worst tt sample of the run at chgtol = 1e-15 C and on one near the limit, from
+the same mismatch draws:
 
 .. list-table::
    :header-rows: 1
@@ -174,9 +183,10 @@ check must be repeated once the memory of stage 1 is fixed.
 Random photon sequence
 ----------------------
 
-`signoff sim bench/mc.toml random --corner tt,ss,ff` with chgtol = 1e-15 C: 100 scored
-conversions of Poisson arrivals (mean 1 electron, 1 mV an electron, fixed seed), after five
-warm-up conversions. All three runs completed with no bit wrong. The electron counts of the scored
+`signoff sim -j 2 bench/mc.toml random --corner tt,ss,ff` on the final design (chgtol =
+3e-16 C, sink hold): 100 scored conversions of Poisson arrivals (mean 1 electron, 1 mV an
+electron, fixed seed), after five warm-up conversions. All three runs completed with no bit wrong,
+as they had at chgtol = 1e-15 C before the sink hold. The electron counts of the scored
 conversions, the same at every corner:
 
     2 0 1 0 2 1 0 0 1 4 3 1 3 4 2 0 1 2 1 2 0 0 4 0 4 0 0 1 1 3 0 1 1 1 0 0 0 0 0 0

@@ -55,15 +55,16 @@ is drawn or extracted yet.
 | powerdown, vdd + ibias + col + ref | 20 nA | 1.21 nA | 0.70 nA | 17.5 nA | met |
 | wakeup, worst of eight releases | 2.6 us | 2.04 us | 2.04 us | 2.04 us | met |
 | noise of the channel, estimate | 100 uVrms | 76.1 | 74.2 | 87.5 | met |
-| offset, mean + 3 sigma of 20 samples | 150 uV | 2236 | 2732 | 2641 | missed, open (make mc) |
-| ripple, worst of 10 samples | 100 uV | 518 | 232 | 537 | missed, open (make mc) |
+| offset, mean + 3 sigma of 20 samples | 150 uV | 2201 | 2871 | 2682 | missed, open (make mc) |
+| ripple, worst of 10 samples | 100 uV | 227 | 611 (8 of 10) | 498 | missed, open (make mc) |
 | decisions at 1.3 MS/s (stretch) | 0 | 1 | 1 | 1 | stretch, missed, outside CI |
 | noise of the channel (stretch) | 75 uVrms | 76.1 | 74.2 | 87.5 | stretch, missed at tt and ff |
 | model, sequencer bench and flow | | | | | not built yet |
 
-The offset samples have a sigma of 720 to 882 uV, and the ripple readings of most samples lie
-beyond the 100 uV chords of the ripple bench, so those figures are extrapolated. Both rows wait
-for the offset design of the signal path.
+The offset samples have a sigma of 719 to 948 uV, and the worst ripple readings lie beyond the
+100 uV chords of the ripple bench, so those figures are extrapolated. Two ripple samples at ss
+gave no figure, because their chord gains came out of opposite sign. Both rows wait for the
+offset design of the signal path.
 
 The noise row is the channel's own input-referred noise, estimated from .noise of the column and
 the sampled kT/C and partition charges of the transient: the sink and input capacitors, every
