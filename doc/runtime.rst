@@ -12,7 +12,47 @@ each on a machine with 8 cores, which is close to their CPU time.
 CI
 --
 
-@CI_TABLE@
+The final CI run, `.ci/run` on a clean clone of this build with an empty HOME, took 20 minutes
+20 seconds on 8 cores and 94.2 CPU-minutes (user time of the whole run, with the build and 88
+pytest cases in 2.5 minutes). Its last line was SIGNOFF OPEN, with spec 6 of 14 items and the
+planted fault passed. The seconds of each ngspice run, from the run folders:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - channel (105 conversions)
+     - 993
+     - 943
+     - 970
+   * - wakeup (eight releases)
+     - 691
+     - 658
+     - 670
+   * - noise
+     - 86
+     - 91
+     - 87
+   * - powerdown
+     - 48
+     - 50
+     - 42
+   * - powerdown with the fault sink_diode_polarity
+     - 48
+     - 57
+     - 52
+
+The runs add up to 91.4 CPU-minutes, so a CI machine with 2 cores needs about 47 minutes of its
+120. The offset and ripple benches are not in this run. With their 90 trains (274 CPU-minutes in
+the make mc run below) CI would need about 370 CPU-minutes, over the budget of 150. Even at 3 s a
+conversion their 1,770 conversions would take about 89 CPU-minutes, more than the 56 that are
+left.
+
+The run before this build, with chgtol = 1e-16 C, took 32 minutes on 8 cores and 151 CPU-minutes,
+one minute over the budget, which is why this build uses 3e-16 C.
 
 Cost of a conversion
 --------------------

@@ -43,7 +43,7 @@ the phases from the row clock.
 ## Results
 
 Every figure below is from the schematic (hand-written netlists with estimated wire loads). CI
-measures the first seven rows with `signoff run`; the offset and ripple rows come from `make mc`
+measures the first six rows with `signoff run`; the offset and ripple rows come from `make mc`
 at each corner (bench/mc.toml). The figures name the runs recorded in doc/runtime.rst. Nothing
 is drawn or extracted yet.
 
@@ -52,13 +52,13 @@ is drawn or extracted yet.
 | function_tt, bits wrong of 100 | 0 | 0 | | | met |
 | decisions, bits wrong of 100 | 0 | 0 | 0 | 0 | met |
 | active_power | 3 uW at tt | 2.64 uW | (1.94) | (3.39) | met |
-| powerdown, vdd + ibias + col + ref | 20 nA | 1.21 nA | 0.70 nA | 17.5 nA | met |
+| powerdown, vdd + ibias + col + ref | 20 nA | 1.23 nA | 0.70 nA | 17.6 nA | met |
 | wakeup, worst of eight releases | 2.6 us | 2.04 us | 2.04 us | 2.04 us | met |
-| noise of the channel, estimate | 100 uVrms | 76.1 | 74.2 | 87.5 | met |
+| noise of the channel, estimate | 100 uVrms | 76.1 | 74.2 | 87.6 | met |
 | offset, mean + 3 sigma of 20 samples | 150 uV | 2201 | 2871 | 2682 | missed, open (make mc) |
 | ripple, worst of 10 samples | 100 uV | 227 | 611 (8 of 10) | 498 | missed, open (make mc) |
 | decisions at 1.3 MS/s (stretch) | 0 | 1 | 1 | 1 | stretch, missed, outside CI |
-| noise of the channel (stretch) | 75 uVrms | 76.1 | 74.2 | 87.5 | stretch, missed at tt and ff |
+| noise of the channel (stretch) | 75 uVrms | 76.1 | 74.2 | 87.6 | stretch, missed at tt and ff |
 | model, sequencer bench and flow | | | | | not built yet |
 
 The offset samples have a sigma of 719 to 948 uV, and the worst ripple readings lie beyond the
@@ -71,11 +71,11 @@ the sampled kT/C and partition charges of the transient: the sink and input capa
 stage's reset, fire and second precharge, and the latch. The bench pixel's follower is not part
 of the channel and is printed apart by the same bench:
 
-| Noise (uVrms, schematic, `signoff sim signoff/poira.toml noise`) | tt | ss | ff |
+| Noise (uVrms, schematic, final CI run) | tt | ss | ff |
 |---|---|---|---|
-| channel (the row) | 76.1 | 74.2 | 87.5 |
-| bench pixel follower | 95.4 | 92.3 | 112.9 |
-| total at the input | 122.1 | 118.4 | 142.9 |
+| channel (the row) | 76.1 | 74.2 | 87.6 |
+| bench pixel follower | 95.4 | 92.3 | 112.7 |
+| total at the input | 122.1 | 118.5 | 142.7 |
 
 At 1.3 MS/s (`signoff sim bench/mc.toml channel_fast`, run before the sink hold) the one wrong bit
 at every corner is the 700 uV step two conversions after the 20-electron event, so the channel
@@ -87,7 +87,7 @@ between a 0.7 and a 0.3 mV conversion (stage 4 is compressed at that input):
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | cm_latch_v (lowest of 100) | 0.74 V | 0.68 V | 0.77 V |
-| stage gains 1 to 4 | 4.7, 8.0, 8.7, 6.6 | 4.4, 7.5, 8.7, 6.3 | 4.6, 7.9, 7.4, 6.9 |
+| stage gains 1 to 4 | 4.5, 8.0, 8.7, 6.6 | 4.2, 7.5, 8.7, 6.4 | 4.4, 7.9, 7.5, 6.9 |
 
 Open items, with their reasons, are listed in `signoff/pending`, and the design failures met so
 far in `doc/failures.rst`.
