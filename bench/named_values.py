@@ -36,3 +36,14 @@ def read_named_values(path, names, error, what, positive=False):
     if missing:
         raise error(f"missing {what} in {path}: {', '.join(missing)}")
     return values
+
+
+def print_report(make_lines, error):
+    """Prints the figure lines of a post script, or one error line; the exit status of the script."""
+    try:
+        lines = make_lines()
+    except error as problem:
+        print(f"Error: {problem}")
+        return 1
+    print("\n".join(lines))
+    return 0

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from named_values import read_named_values
+from named_values import print_report, read_named_values
 
 PARTS = "noise_parts.txt"
 SPECTRA = "noise_spectra.txt"
@@ -112,13 +112,7 @@ def report(parts, rows):
 
 def main(argv):
     folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        lines = report(read_parts(folder / PARTS), read_spectra(folder / SPECTRA))
-    except NoiseError as error:
-        print(f"Error: {error}")
-        return 1
-    print("\n".join(lines))
-    return 0
+    return print_report(lambda: report(read_parts(folder / PARTS), read_spectra(folder / SPECTRA)), NoiseError)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from named_values import read_named_values
+from named_values import print_report, read_named_values
 
 READINGS = "latch_inputs.txt"
 CHORD_UV = 100.0
@@ -68,13 +68,7 @@ def report(readings):
 
 def main(argv):
     path = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / READINGS
-    try:
-        lines = report(read_latch_inputs(path))
-    except ReadoutError as error:
-        print(f"Error: {error}")
-        return 1
-    print("\n".join(lines))
-    return 0
+    return print_report(lambda: report(read_latch_inputs(path)), ReadoutError)
 
 
 if __name__ == "__main__":
