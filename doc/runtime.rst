@@ -220,6 +220,37 @@ the chords, cannot be trusted at this level. Both methods put the worst sample o
 readout stays the ripple bench because it fits about a third of the CPU of the search, and the
 check must be repeated once the memory of stage 1 is fixed.
 
+We repeated the check on the worst sample of the final make mc run, ss sample 7, whose readout
+gives 611 uV (extrapolated), with scratch copies of the search deck that carry that sample's
+mismatch. The search reads a threshold of -445 uV without ripple and a worst shift of 76 uV
+(shifts -10, 0, -28, 16, 66, 66, 76 and 10 uV at phases 0 to 7), inside the row. To look for the
+coupling path we then fed one part of the channel at a time from the clean supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clean supply for
+     - Threshold without ripple (uV)
+     - Worst shift (uV)
+   * - nothing
+     - -445
+     - 76
+   * - the phase drivers
+     - -445
+     - 128
+   * - the cascade
+     - -445
+     - 66
+   * - the latch and the flip-flop
+     - -539
+     - 162
+
+No part stands out. Taking the ripple off one part moves the shifts by up to 90 uV either way, and
+the last run moved even the threshold without ripple by 94 uV, which no supply split should do.
+These differences are of the size of the numerical error of a threshold (doc/failures.rst,
+"Threshold moved by the time step") and of the channel's memory, so the coupling path is not found
+yet, and the readout overstates this sample by a factor of eight.
+
 Random photon sequence
 ----------------------
 
