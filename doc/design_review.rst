@@ -160,7 +160,7 @@ part of the build that will cover it.
      - blocks noise
      - The noise bench prints the bench pixel apart from the channel, and counts the second
        precharges of stages 2 to 4. The sink's output gates are held from the stage-1 diode
-       opening to the end of the stage-1 fire, which takes its reference side out: the channel's
+       opening until that diode closes again, which takes its reference side out: the channel's
        own noise is 76, 74 and 88 uVrms at tt, ss and ff. Longer lower devices in the sink, to
        lower its transconductance, cut the column part only from 39.6 to 36.9 uV (6 um) or
        35.1 uV (10 um) at tt and left the upper device 56 or 13 mV from saturation at ss

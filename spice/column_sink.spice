@@ -14,8 +14,8 @@ xm6 ref_mid gate ref_foot vss sg13_lv_nmos w=0.7u l=3u
 xm7 ref_foot en vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * HOLD
-* The output gates are held from the stage-1 diode opening to the end of its fire, so the noise
-* of the reference side is the same in both samples of the column and drops out.
+* The output gates are held while the stage-1 diode is open, which spans both samples of the
+* column, so the noise of the reference side is the same in both and drops out.
 xm14 gate hold gate_out vss sg13_lv_nmos w=0.3u l=0.13u
 xm15 gate_out en_b clamp_mid vss sg13_lv_nmos w=0.3u l=0.13u $ stacked, so the held gates droop little at ff
 xm16 clamp_mid en_b vss vss sg13_lv_nmos w=0.3u l=0.13u

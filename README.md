@@ -10,7 +10,7 @@ capacitor into four charge-transfer amplifier (CTA) stages with a gain of about 
 StrongARM latch resolves the amplified difference into a pseudo-static flip-flop. Each stage
 stores its own threshold on its input capacitors every conversion, so the pair mismatch of the
 stages does not reach the threshold. A cascoded NMOS sink biases the pixel source follower. Its
-output gates are held from the stage-1 diode opening to the end of the stage-1 fire, so the noise
+output gates are held from the stage-1 diode opening until that diode closes again, so the noise
 of its reference side drops out of the two samples of the column. A SystemVerilog sequencer makes
 the phases from the row clock.
 
