@@ -51,6 +51,10 @@ the make mc run below) CI would need about 370 CPU-minutes, over the budget of 1
 conversion their 1,770 conversions would take about 89 CPU-minutes, more than the 56 that are
 left.
 
+A second run on the final commit, whose changes after the first are in the shared code of the two
+post scripts, docs and comments, took 20 minutes 56 seconds and 97.1 CPU-minutes and gave the same
+figures.
+
 The run before this build, with chgtol = 1e-16 C, took 32 minutes on 8 cores and 151 CPU-minutes,
 one minute over the budget, which is why this build uses 3e-16 C.
 
