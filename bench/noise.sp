@@ -352,25 +352,12 @@ echo "n*UT (V): $&slope1 $&slope2 $&slope3 $&slope4, used $&nut, UT $&ut"
 echo "" > noise_parts.txt
 echo "" > noise_spectra.txt
 if $failed = 0
-  echo "gain1 $&gain1" >> noise_parts.txt
-  echo "gain2 $&gain2" >> noise_parts.txt
-  echo "gain3 $&gain3" >> noise_parts.txt
-  echo "gain4 $&gain4" >> noise_parts.txt
-  echo "gain_latch $&gain_latch" >> noise_parts.txt
-  echo "cgate1 $&cgate1" >> noise_parts.txt
-  echo "cg2 $&cg2" >> noise_parts.txt
-  echo "cg3 $&cg3" >> noise_parts.txt
-  echo "cg4 $&cg4" >> noise_parts.txt
-  echo "co2 $&co2" >> noise_parts.txt
-  echo "co3 $&co3" >> noise_parts.txt
-  echo "co4 $&co4" >> noise_parts.txt
-  echo "charge1 $&charge1" >> noise_parts.txt
-  echo "charge2 $&charge2" >> noise_parts.txt
-  echo "charge3 $&charge3" >> noise_parts.txt
-  echo "charge4 $&charge4" >> noise_parts.txt
-  echo "nut $&nut" >> noise_parts.txt
-  echo "kelvin $&kelvin" >> noise_parts.txt
-  echo "dt $&dt" >> noise_parts.txt
+  * A value that cannot be read stays at -1, which the sum refuses.
+  foreach part gain1 gain2 gain3 gain4 gain_latch cgate1 cg2 cg3 cg4 co2 co3 co4 charge1 charge2 charge3 charge4 nut kelvin dt
+    let value = -1
+    let value = $part
+    echo "$part $&value" >> noise_parts.txt
+  end
 else
   echo "Error: a measurement failed or is out of range, no noise parts are written"
 end
