@@ -54,8 +54,8 @@ left.
 A second run on the final commit, whose changes after the first are in the shared code of the two
 post scripts, docs and comments, took 20 minutes 56 seconds and 97.1 CPU-minutes and gave the same
 figures. A third, on the commit that writes the noise parts in a loop, took 25
-minutes 11 seconds and 113.1 CPU-minutes with the same figures; the runs of the three differ only
-in how busy the machine was.
+minutes 11 seconds and 113.1 CPU-minutes with the same figures, although nothing that the benches
+simulate changed between the three runs.
 
 The run before this build, with chgtol = 1e-16 C, took 32 minutes on 8 cores and 151 CPU-minutes,
 one minute over the budget, which is why this build uses 3e-16 C.
