@@ -21,12 +21,12 @@ btemp kelvin 0 v = temper + 273.15
 
 * CHARGE PROBES
 * Each probe puts a known charge on one node of conversion 8 in a cycle where the node and its
-* neighbours float. Conversion 8 is spoilt by it and is used for nothing else.
-.param q_g1=13f q_g2=3f q_o1=11f q_g3=0.5f q_o2=0.8f q_g4=0.2f q_o3=0.25f q_o4=0.2f
-.param c_g1={t_last+11*tclk+14n} c_g2={t_last+12*tclk+14n} c_o1={t_last+13*tclk+14n}
+* neighbours float. Conversion 8 is spoilt by it and is used for nothing else. The stage-1 gates
+* get no probe, because both fires start from the same gate reset and its kT/C cancels.
+.param q_g2=3f q_o1=11f q_g3=0.5f q_o2=0.8f q_g4=0.2f q_o3=0.25f q_o4=0.2f
+.param c_g2={t_last+12*tclk+14n} c_o1={t_last+13*tclk+14n}
 .param c_g3={t_last+14*tclk+14n} c_o2={t_last+15*tclk+14n} c_g4={t_last+16*tclk+14n}
 .param c_o3={t_last+17*tclk+14n} c_o4={t_last+20*tclk+14n}
-iprobe_g1 0 xdut.g1p pwl(0 0 {c_g1} 0 {c_g1+1n} {q_g1/4n} {c_g1+4n} {q_g1/4n} {c_g1+5n} 0)
 iprobe_g2 0 xdut.xcascade.g2p pwl(0 0 {c_g2} 0 {c_g2+1n} {q_g2/4n} {c_g2+4n} {q_g2/4n} {c_g2+5n} 0)
 iprobe_o1 0 xdut.xcascade.o1p pwl(0 0 {c_o1} 0 {c_o1+1n} {q_o1/4n} {c_o1+4n} {q_o1/4n} {c_o1+5n} 0)
 iprobe_g3 0 xdut.xcascade.g3p pwl(0 0 {c_g3} 0 {c_g3+1n} {q_g3/4n} {c_g3+4n} {q_g3/4n} {c_g3+5n} 0)
@@ -34,7 +34,6 @@ iprobe_o2 0 xdut.xcascade.o2p pwl(0 0 {c_o2} 0 {c_o2+1n} {q_o2/4n} {c_o2+4n} {q_
 iprobe_g4 0 xdut.xcascade.g4p pwl(0 0 {c_g4} 0 {c_g4+1n} {q_g4/4n} {c_g4+4n} {q_g4/4n} {c_g4+5n} 0)
 iprobe_o3 0 xdut.xcascade.o3p pwl(0 0 {c_o3} 0 {c_o3+1n} {q_o3/4n} {c_o3+4n} {q_o3/4n} {c_o3+5n} 0)
 iprobe_o4 0 xdut.outp pwl(0 0 {c_o4} 0 {c_o4+1n} {q_o4/4n} {c_o4+4n} {q_o4/4n} {c_o4+5n} 0)
-.csparam q_g1={q_g1}
 .csparam q_g2={q_g2}
 .csparam q_o1={q_o1}
 .csparam q_g3={q_g3}
@@ -64,8 +63,8 @@ gnoise_hold xnoise_sink.gate_out 0 xnoise_sink.gate_out noise_hold_level 100n
 vnoise_hold noise_hold_level 0 0.4
 
 .control
-save v(sync) v(col) v(ref) v(kelvin) v(xpixel.fd) v(xdut.dio1_p) v(xdut.kick1_p) v(xdut.xsink.gate_out)
-save v(xdut.g1p) v(xdut.g1n) v(xdut.xcascade.xs1.s) v(xdut.xcascade.o1p) v(xdut.xcascade.o1n)
+save v(sync) v(col) v(ref) v(kelvin) v(xpixel.fd) v(xdut.drx1_n) v(xdut.drn1_n) v(xdut.xsink.gate_out)
+save v(xdut.g1p) v(xdut.g1n) v(xdut.xcascade.o1p) v(xdut.xcascade.o1n)
 save v(xdut.xcascade.g2p) v(xdut.xcascade.g2n) v(xdut.xcascade.xs2.s) v(xdut.xcascade.o2p) v(xdut.xcascade.o2n)
 save v(xdut.xcascade.g3p) v(xdut.xcascade.g3n) v(xdut.xcascade.xs3.s) v(xdut.xcascade.o3p) v(xdut.xcascade.o3n)
 save v(xdut.xcascade.g4p) v(xdut.xcascade.g4n) v(xdut.xcascade.xs4.s) v(xdut.outp) v(xdut.outn)
@@ -85,22 +84,23 @@ if lag < 0 or lag > 8n
 end
 
 * INPUT AND STAGE GATES
-* The input is the settled fall of col against ref, read before the pixel reset. The column
-* has not settled when stage 1 fires, and the gains to the stage gates carry that loss.
+* The input is the settled fall of col against ref from fire 1 to just before the pixel reset.
+* Stage 1 keeps the change of its gates from fire 1 to fire 2. The column has not settled when
+* stage 1 fires the second time, and the gains to the stage gates carry that loss.
 foreach conv a b
-  let t_read = t_$conv + 11*tclk - 2n
-  meas tran col_open find v(col) at=$&t_read
-  meas tran ref_open find v(ref) at=$&t_read
-  meas tran gate1p_open find v(xdut.g1p) at=$&t_read
-  meas tran gate1n_open find v(xdut.g1n) at=$&t_read
+  let t_read = t_$conv + 10*tclk - 2n
+  meas tran col_fire1 find v(col) at=$&t_read
+  meas tran ref_fire1 find v(ref) at=$&t_read
+  meas tran gate1p_fire1 find v(xdut.g1p) at=$&t_read
+  meas tran gate1n_fire1 find v(xdut.g1n) at=$&t_read
   let t_read = t_$conv + 19*tclk - 2n
   meas tran col_settled find v(col) at=$&t_read
   meas tran ref_settled find v(ref) at=$&t_read
-  let in_$conv = col_open - ref_open - col_settled + ref_settled
+  let in_$conv = col_fire1 - ref_fire1 - col_settled + ref_settled
   let t_read = t_$conv + 16*tclk - 2n
-  meas tran gate1p find v(xdut.g1p) at=$&t_read
-  meas tran gate1n find v(xdut.g1n) at=$&t_read
-  let gate1_$conv = gate1p - gate1n - gate1p_open + gate1n_open
+  meas tran gate1p_fire2 find v(xdut.g1p) at=$&t_read
+  meas tran gate1n_fire2 find v(xdut.g1n) at=$&t_read
+  let gate1_$conv = gate1p_fire2 - gate1n_fire2 - gate1p_fire1 + gate1n_fire1
   let t_read = t_$conv + 19*tclk - 2n
   meas tran gate2p find v(xdut.xcascade.g2p) at=$&t_read
   meas tran gate2n find v(xdut.xcascade.g2n) at=$&t_read
@@ -128,41 +128,10 @@ if abs(step_in) < 20u
   echo "Error: conversions 6 and 7 differ by $&step_in V at the input"
   set failed = 1
 end
-if col_open < 0.2 or ref_open < 0.2 or gain1 < 0.3 or gain1 > 1.1 or gain2 < 2*gain1 or gain3 < 2*gain2 or gain4 < 2*gain3
-  echo "Error: the columns or the cascade are not working, col $&col_open V, ref $&ref_open V"
+if col_fire1 < 0.2 or ref_fire1 < 0.2 or gain1 < 0.3 or gain1 > 1.1 or gain2 < 2*gain1 or gain3 < 2*gain2 or gain4 < 2*gain3
+  echo "Error: the columns or the cascade are not working, col $&col_fire1 V, ref $&ref_fire1 V"
   set failed = 1
 end
-
-* GATE NODE CAPACITANCE
-* The column recovers slowly from the probe on g1p, so the gate charge is solved for the total
-* capacitance and the input capacitor from two instants. Conversion 6 carries the same input
-* as conversion 8 and is the baseline at the same instants, which removes the settling of the
-* column and the pixel transfer.
-let shift = t_c - t_a
-let t_probe = t_last + 11*tclk + 12n
-let t_base = t_probe - shift
-meas tran gate_before find v(xdut.g1p) at=$&t_probe
-meas tran gate_before_base find v(xdut.g1p) at=$&t_base
-meas tran col_before find v(col) at=$&t_probe
-meas tran col_before_base find v(col) at=$&t_base
-let t_probe = t_last + 11*tclk + 20n
-let t_base = t_probe - shift
-meas tran gate_early find v(xdut.g1p) at=$&t_probe
-meas tran gate_early_base find v(xdut.g1p) at=$&t_base
-meas tran col_early find v(col) at=$&t_probe
-meas tran col_early_base find v(col) at=$&t_base
-let t_probe = t_last + 11*tclk + 4*tclk - 2n
-let t_base = t_probe - shift
-meas tran gate_late find v(xdut.g1p) at=$&t_probe
-meas tran gate_late_base find v(xdut.g1p) at=$&t_base
-meas tran col_late find v(col) at=$&t_probe
-meas tran col_late_base find v(col) at=$&t_base
-let dg_early = gate_early - gate_early_base - gate_before + gate_before_base
-let dc_early = col_early - col_early_base - col_before + col_before_base
-let dg_late = gate_late - gate_late_base - gate_before + gate_before_base
-let dc_late = col_late - col_late_base - col_before + col_before_base
-let cgate1 = q_g1*(dc_late - dc_early)/(dg_early*dc_late - dg_late*dc_early)
-let cinput = (cgate1*dg_early - q_g1)/dc_early
 
 * CAPACITANCE OF FLOATING NODES
 let t_probe = t_last + 12*tclk + 12n
@@ -203,14 +172,19 @@ let co4 = q_o4/(o4_after - o4_before)
 
 * TRANSFERRED CHARGE
 * Charge that leaves the two drain-side nodes of a stage between the start of its transfer
-* and the opening of its drain switches, in conversion 7.
-let t_start = t_b + 15*tclk - 2n
-let t_end = t_b + 19*tclk - 2n
-meas tran o1_start find v(xdut.xcascade.o1p) at=$&t_start
-meas tran o1n_start find v(xdut.xcascade.o1n) at=$&t_start
-meas tran o1_end find v(xdut.xcascade.o1p) at=$&t_end
-meas tran o1n_end find v(xdut.xcascade.o1n) at=$&t_end
-let charge1 = co1*(o1_start - o1_end + o1n_start - o1n_end)
+* and the opening of its drain switches, in conversion 7. Stage 1 fires twice into the same
+* outputs, through the crossed switches and then through the straight ones.
+let start_fire1 = t_b + 10*tclk - 2n
+let start_fire2 = t_b + 16*tclk - 2n
+foreach fire 1 2
+  let t_start = start_fire$fire
+  let t_end = t_start + 2*tclk
+  meas tran o1_start find v(xdut.xcascade.o1p) at=$&t_start
+  meas tran o1n_start find v(xdut.xcascade.o1n) at=$&t_start
+  meas tran o1_end find v(xdut.xcascade.o1p) at=$&t_end
+  meas tran o1n_end find v(xdut.xcascade.o1n) at=$&t_end
+  let charge1_fire$fire = co1*(o1_start - o1_end + o1n_start - o1n_end)
+end
 let t_start = t_b + 19*tclk - 2n
 let t_end = t_b + 22*tclk - 2n
 meas tran o2_start find v(xdut.xcascade.o2p) at=$&t_start
@@ -236,86 +210,56 @@ let charge4 = co4*(o4_start - o4_end + o4n_start - o4n_end)
 * SUBTHRESHOLD SLOPE
 * During the diode reset of conversion 7 the gate node discharges through its own transfer
 * device, bulk at vss, with I ~ exp((Vg - n*Vs)/(n*UT)). Two one-cycle windows give the current
-* ratio from the gate slope and n*UT = dVg/(ln(I1/I2) + dVs/UT). The stage-1 gate slope is
-* corrected for the column, which moves it through the input capacitor, and later stages see a
-* precharged node on the far side of their coupling capacitor.
-* The four pairs share device type and length, so the largest slope between UT and 2.5*UT is
-* used for every stage. Stages 3 and 4 reach the end of their decay at some corners and give
-* no usable slope there.
+* ratio from the gate slope and n*UT = dVg/(ln(I1/I2) + dVs/UT). The stage-2 windows end with
+* cycle 7, because the stage-1 outputs float from cycle 8 and the gate slope then no longer
+* follows the current alone.
+* Stage 1 is left out, because its source floats during its diode reset. Its current then falls
+* mainly with the source, and n*UT comes out as the small difference of two near terms.
+* The pairs share device type and length, so the largest slope between UT and 2.5*UT is used
+* for every stage. Stages 3 and 4 reach the end of their decay at some corners and give no
+* usable slope there.
 meas tran kelvin find v(kelvin) at=$&t_b
 let ut = 1.380649e-23*kelvin/1.602176634e-19
-let couple1 = cinput/cgate1
-let t_read = t_b + 5*tclk
-meas tran gate_earlya_1 find v(xdut.g1p) at=$&t_read
-meas tran source_earlya_1 find v(xdut.xcascade.xs1.s) at=$&t_read
-meas tran far_earlya_1 find v(col) at=$&t_read
-let t_read = t_b + 6*tclk
-meas tran gate_earlyb_1 find v(xdut.g1p) at=$&t_read
-meas tran source_earlyb_1 find v(xdut.xcascade.xs1.s) at=$&t_read
-meas tran far_earlyb_1 find v(col) at=$&t_read
-let t_read = t_b + 9.8*tclk
-meas tran gate_latea_1 find v(xdut.g1p) at=$&t_read
-meas tran source_latea_1 find v(xdut.xcascade.xs1.s) at=$&t_read
-meas tran far_latea_1 find v(col) at=$&t_read
-let t_read = t_b + 10.8*tclk
-meas tran gate_lateb_1 find v(xdut.g1p) at=$&t_read
-meas tran source_lateb_1 find v(xdut.xcascade.xs1.s) at=$&t_read
-meas tran far_lateb_1 find v(col) at=$&t_read
-let couple2 = 0
-let t_read = t_b + 5*tclk
+let t_read = t_b + 4*tclk
 meas tran gate_earlya_2 find v(xdut.xcascade.g2p) at=$&t_read
 meas tran source_earlya_2 find v(xdut.xcascade.xs2.s) at=$&t_read
-meas tran far_earlya_2 find v(xdut.xcascade.o1p) at=$&t_read
-let t_read = t_b + 6*tclk
+let t_read = t_b + 5*tclk
 meas tran gate_earlyb_2 find v(xdut.xcascade.g2p) at=$&t_read
 meas tran source_earlyb_2 find v(xdut.xcascade.xs2.s) at=$&t_read
-meas tran far_earlyb_2 find v(xdut.xcascade.o1p) at=$&t_read
-let t_read = t_b + 10.8*tclk
+let t_read = t_b + 6.8*tclk
 meas tran gate_latea_2 find v(xdut.xcascade.g2p) at=$&t_read
 meas tran source_latea_2 find v(xdut.xcascade.xs2.s) at=$&t_read
-meas tran far_latea_2 find v(xdut.xcascade.o1p) at=$&t_read
-let t_read = t_b + 11.8*tclk
+let t_read = t_b + 7.8*tclk
 meas tran gate_lateb_2 find v(xdut.xcascade.g2p) at=$&t_read
 meas tran source_lateb_2 find v(xdut.xcascade.xs2.s) at=$&t_read
-meas tran far_lateb_2 find v(xdut.xcascade.o1p) at=$&t_read
-let couple3 = 0
 let t_read = t_b + 5*tclk
 meas tran gate_earlya_3 find v(xdut.xcascade.g3p) at=$&t_read
 meas tran source_earlya_3 find v(xdut.xcascade.xs3.s) at=$&t_read
-meas tran far_earlya_3 find v(xdut.xcascade.o2p) at=$&t_read
 let t_read = t_b + 6*tclk
 meas tran gate_earlyb_3 find v(xdut.xcascade.g3p) at=$&t_read
 meas tran source_earlyb_3 find v(xdut.xcascade.xs3.s) at=$&t_read
-meas tran far_earlyb_3 find v(xdut.xcascade.o2p) at=$&t_read
 let t_read = t_b + 12.8*tclk
 meas tran gate_latea_3 find v(xdut.xcascade.g3p) at=$&t_read
 meas tran source_latea_3 find v(xdut.xcascade.xs3.s) at=$&t_read
-meas tran far_latea_3 find v(xdut.xcascade.o2p) at=$&t_read
 let t_read = t_b + 13.8*tclk
 meas tran gate_lateb_3 find v(xdut.xcascade.g3p) at=$&t_read
 meas tran source_lateb_3 find v(xdut.xcascade.xs3.s) at=$&t_read
-meas tran far_lateb_3 find v(xdut.xcascade.o2p) at=$&t_read
-let couple4 = 0
 let t_read = t_b + 5*tclk
 meas tran gate_earlya_4 find v(xdut.xcascade.g4p) at=$&t_read
 meas tran source_earlya_4 find v(xdut.xcascade.xs4.s) at=$&t_read
-meas tran far_earlya_4 find v(xdut.xcascade.o3p) at=$&t_read
 let t_read = t_b + 6*tclk
 meas tran gate_earlyb_4 find v(xdut.xcascade.g4p) at=$&t_read
 meas tran source_earlyb_4 find v(xdut.xcascade.xs4.s) at=$&t_read
-meas tran far_earlyb_4 find v(xdut.xcascade.o3p) at=$&t_read
 let t_read = t_b + 14.8*tclk
 meas tran gate_latea_4 find v(xdut.xcascade.g4p) at=$&t_read
 meas tran source_latea_4 find v(xdut.xcascade.xs4.s) at=$&t_read
-meas tran far_latea_4 find v(xdut.xcascade.o3p) at=$&t_read
 let t_read = t_b + 15.8*tclk
 meas tran gate_lateb_4 find v(xdut.xcascade.g4p) at=$&t_read
 meas tran source_lateb_4 find v(xdut.xcascade.xs4.s) at=$&t_read
-meas tran far_lateb_4 find v(xdut.xcascade.o3p) at=$&t_read
 let nut = 0
-foreach k 1 2 3 4
-  let rate_early = gate_earlya_$k - gate_earlyb_$k - couple$k*(far_earlya_$k - far_earlyb_$k)
-  let rate_late = gate_latea_$k - gate_lateb_$k - couple$k*(far_latea_$k - far_lateb_$k)
+foreach k 2 3 4
+  let rate_early = gate_earlya_$k - gate_earlyb_$k
+  let rate_late = gate_latea_$k - gate_lateb_$k
   let gate_step = (gate_earlya_$k + gate_earlyb_$k - gate_latea_$k - gate_lateb_$k)/2
   let source_step = (source_earlya_$k + source_earlyb_$k - source_latea_$k - source_lateb_$k)/2
   let slope$k = 0
@@ -332,28 +276,28 @@ if nut = 0
 end
 
 * COLUMN
-* The stage-1 gate samples the column when its diode reset ends and again when stage 1 fires.
-meas tran t_open when v(xdut.dio1_p)=0.6 fall=1 td=$&t_b
-meas tran t_kick when v(xdut.kick1_p)=0.6 fall=1 td=$&t_b
-let t_level = t_b + 11*tclk - 2n
+* Fire 1 and fire 2 sample the column, and the stage-1 outputs keep the difference.
+meas tran t_fire1 when v(xdut.drx1_n)=0.6 fall=1 td=$&t_b
+meas tran t_fire2 when v(xdut.drn1_n)=0.6 fall=1 td=$&t_b
+let t_level = t_b + 10*tclk - 2n
 meas tran fd_level find v(xpixel.fd) at=$&t_level
 meas tran gate_level find v(xdut.g1p) at=$&t_level
 let t_level = t_b + 13*tclk
 meas tran hold_level find v(xdut.xsink.gate_out) at=$&t_level
-let dt = t_kick - t_open
+let dt = t_fire2 - t_fire1
 echo "sample spacing $&dt s, floating diffusion $&fd_level V, stage-1 gate $&gate_level V, sink gate $&hold_level V"
 
 * READINGS
 echo "gains to the stage gates: $&gain1 $&gain2 $&gain3 $&gain4, to the latch: $&gain_latch"
-echo "gate capacitances (F): $&cgate1 $&cg2 $&cg3 $&cg4, input capacitor $&cinput"
+echo "gate capacitances (F): $&cg2 $&cg3 $&cg4"
 echo "drain capacitances (F): $&co1 $&co2 $&co3 $&co4"
-echo "transferred charge (C): $&charge1 $&charge2 $&charge3 $&charge4"
-echo "n*UT (V): $&slope1 $&slope2 $&slope3 $&slope4, used $&nut, UT $&ut"
+echo "transferred charge (C): $&charge1_fire1 $&charge1_fire2 $&charge2 $&charge3 $&charge4"
+echo "n*UT (V): $&slope2 $&slope3 $&slope4, used $&nut, UT $&ut"
 echo "" > noise_parts.txt
 echo "" > noise_spectra.txt
 if $failed = 0
   * A value that cannot be read stays at -1, which the sum refuses.
-  foreach part gain1 gain2 gain3 gain4 gain_latch cgate1 cg2 cg3 cg4 co2 co3 co4 charge1 charge2 charge3 charge4 nut kelvin dt
+  foreach part gain1 gain2 gain3 gain4 gain_latch cg2 cg3 cg4 co2 co3 co4 charge1_fire1 charge1_fire2 charge2 charge3 charge4 nut kelvin dt
     let value = -1
     let value = $part
     echo "$part $&value" >> noise_parts.txt

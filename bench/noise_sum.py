@@ -7,8 +7,8 @@ from named_values import print_report, read_named_values
 
 PARTS = "noise_parts.txt"
 SPECTRA = "noise_spectra.txt"
-PART_NAMES = ["gain1", "gain2", "gain3", "gain4", "gain_latch", "cgate1", "cg2", "cg3", "cg4",
-              "co2", "co3", "co4", "charge1", "charge2", "charge3", "charge4", "nut", "kelvin", "dt"]
+PART_NAMES = ["gain1", "gain2", "gain3", "gain4", "gain_latch", "cg2", "cg3", "cg4", "co2", "co3", "co4",
+              "charge1_fire1", "charge1_fire2", "charge2", "charge3", "charge4", "nut", "kelvin", "dt"]
 SPECTRUM_NAMES = ["frequency", "onoise_spectrum", "pixel_spectrum"]
 
 BOLTZMANN = 1.380649e-23
@@ -84,8 +84,11 @@ def noise_parts(parts, rows):
     result = {}
     result["col"] = math.sqrt(max(total_power - pixel_power, 0.0))
     result["pixel"] = math.sqrt(pixel_power)
-    result["reset"] = math.sqrt(kt / parts["cgate1"]) / parts["gain1"]
-    result["transfer"] = twice_nut * math.sqrt(CHARGE / parts["charge1"]) / parts["gain1"]
+
+    # Both stage-1 fires start from the same gate reset, so its kT/C cancels in their difference
+    # and only the partition noise of the two fires is left.
+    fires = CHARGE / parts["charge1_fire1"] + CHARGE / parts["charge1_fire2"]
+    result["transfer"] = twice_nut * math.sqrt(fires) / parts["gain1"]
 
     # Each later stage adds the reset of its own gates and its partition noise. The precharge of
     # the stage before ends after the stage's diode has opened, so its kT/C adds too; it is referred
@@ -98,7 +101,7 @@ def noise_parts(parts, rows):
     result["later"] = math.sqrt(later)
     result["latch"] = math.sqrt(LATCH_INPUT_VRMS ** 2 + kt / parts["co4"]) / parts["gain_latch"]
 
-    own = ["col", "reset", "transfer", "later", "latch"]
+    own = ["col", "transfer", "later", "latch"]
     result["noise"] = math.sqrt(sum(result[name] ** 2 for name in own))
     result["total"] = math.sqrt(result["noise"] ** 2 + result["pixel"] ** 2)
     return result
@@ -106,7 +109,7 @@ def noise_parts(parts, rows):
 
 def report(parts, rows):
     result = noise_parts(parts, rows)
-    order = ["col", "pixel", "reset", "transfer", "later", "latch", "noise", "total"]
+    order = ["col", "pixel", "transfer", "later", "latch", "noise", "total"]
     return [f"{name}_uvrms = {1e6 * result[name]:.6g}" for name in order]
 
 

@@ -33,7 +33,7 @@ module poira_seq (
     localparam int FLW2    = 16;
     localparam int FLW3    = 17;
     localparam int FLW4    = 18;
-    localparam int KICK1   = 19;
+    localparam int DRX1    = 19;
     localparam int KICK2   = 20;
     localparam int KICK3   = 21;
     localparam int KICK4   = 22;
@@ -47,17 +47,13 @@ module poira_seq (
     localparam int VALID   = 30;
     localparam int SYNC    = 31;
 
-    // Source resets and kick lines high, everything else off. The precharge is off
-    // too, because an off drain switch under a precharged output leaks at ff.
-    localparam logic [31:0] PHASE_OFF  = 32'h0078f000;
+    // Source resets and the kick lines of stages 2 to 4 high, everything else off. The
+    // precharge is off too, because an off drain switch under a precharged output leaks at ff.
+    localparam logic [31:0] PHASE_OFF  = 32'h0070f000;
 
-    // The wake-up stretch also pulls every stage's gates up with their diodes
-    // closed, which lifts the parked sources of stages 2 to 4 back above their
-    // PMOS threshold and starts the first diode settle far above the transfer
-    // point, whatever power-down left behind.
-    localparam logic [31:0] PHASE_WAKE = PHASE_OFF | (32'd1 << SINK_ON) | (32'd1 << EQ) | (32'd1 << PUP)
-                                       | (32'd1 << EQ1) | (32'd1 << PUP1) | (32'd1 << DIO1) | (32'd1 << DIO2)
-                                       | (32'd1 << DIO3) | (32'd1 << DIO4);
+    // Lines held off while the wake-up stretch replays the end of a conversion
+    localparam logic [31:0] WAKE_QUIET = (32'd1 << DRX1) | (32'd1 << DRN1) | (32'd1 << DRN2) | (32'd1 << DRN3)
+                                       | (32'd1 << DRN4) | (32'd1 << LAT) | (32'd1 << XFER);
 
     // OUTPUT POLARITY
     // Each phase line passes one inverter in the phase drivers, so these lines
@@ -65,8 +61,8 @@ module poira_seq (
     // XFER and SINK_ON feed two-inverter chains that make both senses.
     localparam logic [31:0] INVERTED = (32'd1 << EQ1) | (32'd1 << DIO1) | (32'd1 << SRC1)
                                      | (32'd1 << FLW2) | (32'd1 << FLW3) | (32'd1 << FLW4)
-                                     | (32'd1 << KICK1) | (32'd1 << KICK2) | (32'd1 << KICK3)
-                                     | (32'd1 << KICK4) | (32'd1 << LAT);
+                                     | (32'd1 << KICK2) | (32'd1 << KICK3) | (32'd1 << KICK4)
+                                     | (32'd1 << LAT);
 
     // PHASE TABLE
     function automatic logic between(input logic [4:0] cycle, input logic [4:0] first,
@@ -75,36 +71,42 @@ module poira_seq (
     endfunction
 
     // Stage 1 is pre-reset from cycle 19, with the pixel reset and right after its
-    // own freeze. Its gates stay equalised until the column has returned from the
-    // pixel reset (cycle 23), and its diode settles from cycle 24 to cycle 10 of the
-    // next conversion, so the column kicked by the pre-reset has settled when it opens.
+    // own freeze, and its gates stay equalised until the column has returned (cycle
+    // 23). Its diode settles from cycle 24 to cycle 3 of the next conversion with its
+    // source floating from cycle 25, so the settle charge lifts the source to the level
+    // that both fires start from. The diode opens at cycle 4, six cycles before the
+    // first fire, so the column has recovered from the settle current. Each fire pulls
+    // the source to vss for one cycle with the drains open and then closes the drains,
+    // crossed before the pixel transfer of cycle 12 and straight after it. The outputs
+    // are precharged once, so they keep the difference of the two fires. Stages 2 to 4
+    // are pre-reset together after the last freeze and settle from cycle 30.
     function automatic logic [31:0] table_row(input logic [4:0] cycle);
         logic [31:0] row;
         row          = '0;
-        row[EQ]      = between(cycle, 0, 1);
-        row[PUP]     = between(cycle, 0, 0);
+        row[EQ]      = between(cycle, 28, 29);
+        row[PUP]     = between(cycle, 28, 28);
         row[EQ1]     = between(cycle, 19, 23);
         row[PUP1]    = between(cycle, 19, 19);
-        row[DIO1]    = between(cycle, 0, 10) | between(cycle, 24, 31);
-        row[DIO2]    = between(cycle, 2, 11);
-        row[DIO3]    = between(cycle, 2, 13);
-        row[DIO4]    = between(cycle, 2, 15);
-        row[PRC1]    = between(cycle, 0, 10);
-        row[PRC2]    = between(cycle, 0, 12) | between(cycle, 16, 18);
-        row[PRC3]    = between(cycle, 0, 14) | between(cycle, 19, 21);
+        row[DIO1]    = between(cycle, 0, 3) | between(cycle, 24, 31);
+        row[DIO2]    = between(cycle, 0, 8) | between(cycle, 30, 31);
+        row[DIO3]    = between(cycle, 0, 13) | between(cycle, 30, 31);
+        row[DIO4]    = between(cycle, 0, 15) | between(cycle, 30, 31);
+        row[PRC1]    = between(cycle, 0, 7) | between(cycle, 28, 31);
+        row[PRC2]    = between(cycle, 0, 12) | between(cycle, 16, 18) | between(cycle, 28, 31);
+        row[PRC3]    = between(cycle, 0, 14) | between(cycle, 19, 21) | between(cycle, 28, 31);
         row[PRC4]    = between(cycle, 0, 16) | between(cycle, 22, 24);
-        row[SRC1]    = between(cycle, 0, 14) | between(cycle, 19, 31);
-        row[SRP2]    = between(cycle, 0, 15);
-        row[SRP3]    = between(cycle, 0, 18);
-        row[SRP4]    = between(cycle, 0, 21);
+        row[SRC1]    = between(cycle, 9, 9) | between(cycle, 15, 15) | between(cycle, 19, 23);
+        row[SRP2]    = between(cycle, 0, 15) | between(cycle, 28, 31);
+        row[SRP3]    = between(cycle, 0, 18) | between(cycle, 28, 31);
+        row[SRP4]    = between(cycle, 0, 21) | between(cycle, 28, 31);
         row[FLW2]    = between(cycle, 16, 18);
         row[FLW3]    = between(cycle, 19, 21);
         row[FLW4]    = between(cycle, 22, 24);
-        row[KICK1]   = between(cycle, 0, 15);
-        row[KICK2]   = between(cycle, 0, 18);
-        row[KICK3]   = between(cycle, 0, 21);
-        row[KICK4]   = between(cycle, 0, 24);
-        row[DRN1]    = between(cycle, 15, 18);
+        row[KICK2]   = between(cycle, 0, 18) | between(cycle, 28, 31);
+        row[KICK3]   = between(cycle, 0, 21) | between(cycle, 28, 31);
+        row[KICK4]   = between(cycle, 0, 24) | between(cycle, 28, 31);
+        row[DRX1]    = between(cycle, 10, 11);
+        row[DRN1]    = between(cycle, 16, 17);
         row[DRN2]    = between(cycle, 16, 21);
         row[DRN3]    = between(cycle, 19, 24);
         row[DRN4]    = between(cycle, 22, 27);
@@ -113,6 +115,19 @@ module poira_seq (
         row[SINK_ON] = 1'b1;
         row[SYNC]    = between(cycle, 0, 0);
         table_row = row;
+    endfunction
+
+    // The wake-up stretch replays cycles 16 to 31 of the table with no fire, latch or
+    // transfer, so the first conversion starts from the same pre-resets and settles as
+    // every later one. The stage-1 diode stays closed until its pre-reset, which keeps
+    // the sink's output gates tracking from the release.
+    function automatic logic [31:0] wake_row(input logic [WAKE_WIDTH-1:0] count);
+        logic [4:0]  cycle;
+        logic [31:0] row;
+        cycle = 5'(count) + 5'd15;
+        row   = table_row(cycle) & ~WAKE_QUIET;
+        if (cycle < 5'd19) row[DIO1] = 1'b1;
+        wake_row = row;
     endfunction
 
     // RELEASE SYNCHRONISER
@@ -176,7 +191,7 @@ module poira_seq (
                 phase        <= table_row(next_cycle) ^ INVERTED;
                 phase[VALID] <= next_valid;
             end else begin
-                phase <= PHASE_WAKE ^ INVERTED;
+                phase <= wake_row(next_wake_count) ^ INVERTED;
             end
         end
     end

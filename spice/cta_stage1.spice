@@ -1,13 +1,12 @@
-.subckt cta_stage1 gp gn op on eq pup_n dio_p prc_n src_p kick drn_n vdd vss
+.subckt cta_stage1 gp gn op on eq pup_n dio_p prc_n src_p drx_n drn_n vdd vss
 
 * TRANSFER PAIR
 xm1 dp gp s vss sg13_lv_nmos w=4u l=0.5u
 xm2 dn gn s vss sg13_lv_nmos w=4u l=0.5u
 
 * SHARED SOURCE
-xci s vss cap_cmim w=51.6u l=51.6u $ 4 pF, sets the transferred charge and the partition noise
-xck s kick cap_cmim w=15.5u l=15.5u $ kick of about 3 nUT from a full-swing line
-xmsrc s src_p vss vss sg13_lv_nmos w=0.5u l=0.5u $ opens a cycle before the kick
+xci s vss cap_cmim w=60.5u l=60.5u $ 5.5 pF, the charge of each fire sets the partition noise of two fires
+xmsrc s src_p vss vss sg13_lv_nmos w=2u l=0.13u $ pulls Ci to vss within a few ns, the cycle before each fire
 
 * GATE PRE-RESET
 xmeq gp eq gn vss sg13_lv_nmos w=1u l=0.13u
@@ -22,12 +21,16 @@ xmd2 gn dio_p dn vss sg13_lv_nmos w=0.3u l=0.13u
 xms1 dp drn_n op vdd sg13_lv_pmos w=1u l=0.13u
 xms2 dn drn_n on vdd sg13_lv_pmos w=1u l=0.13u
 
+* CROSSED DRAIN SWITCHES
+xmx1 dp drx_n on vdd sg13_lv_pmos w=1u l=0.13u
+xmx2 dn drx_n op vdd sg13_lv_pmos w=1u l=0.13u
+
 * PRECHARGE
 xmp1 op prc_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xmp2 on prc_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * OUTPUT LOAD
-xcl1 op vss cap_cmim w=27u l=27u $ sets stage gain near 5 with Ci
-xcl2 on vss cap_cmim w=27u l=27u
+xcl1 op vss cap_cmim w=31.7u l=31.7u $ 1.5 pF, two fires leave the outputs 0.4 V low at tt
+xcl2 on vss cap_cmim w=31.7u l=31.7u
 
 .ends cta_stage1

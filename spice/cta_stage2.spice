@@ -1,8 +1,8 @@
 .subckt cta_stage2 gp gn op on eq_n pup_n dio_n prc_n srp_n flw_p kick drn_n vdd vss
 
 * TRANSFER PAIR
-xm1 dp gp s vss sg13_lv_nmos w=1u l=0.5u
-xm2 dn gn s vss sg13_lv_nmos w=1u l=0.5u
+xm1 dp gp s vss sg13_lv_nmos w=10u l=0.5u $ 1.7 mV threshold sigma a device
+xm2 dn gn s vss sg13_lv_nmos w=10u l=0.5u
 
 * SHARED SOURCE
 xci s vss cap_cmim w=14.1u l=14.1u $ 0.3 pF
@@ -16,12 +16,12 @@ xmpu1 gp pup_n vdd vdd sg13_lv_pmos w=0.15u l=2u
 xmpu2 gn pup_n vdd vdd sg13_lv_pmos w=0.15u l=2u
 
 * DIODE SWITCHES
-xmd1 gp dio_n dp vdd sg13_lv_pmos w=0.15u l=0.13u
-xmd2 gn dio_n dn vdd sg13_lv_pmos w=0.15u l=0.13u
+xmd1 gp dio_n dp vdd sg13_lv_pmos w=0.3u l=0.13u $ the settle current of the wide pair drops little across it
+xmd2 gn dio_n dn vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * DRAIN SWITCHES
-xms1 dp drn_n op vdd sg13_lv_pmos w=0.3u l=0.13u
-xms2 dn drn_n on vdd sg13_lv_pmos w=0.3u l=0.13u
+xms1 dp drn_n op vdd sg13_lv_pmos w=0.6u l=0.13u $ sized with the pair
+xms2 dn drn_n on vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * PRECHARGE
 xmp1 op prc_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u

@@ -37,9 +37,9 @@ cw3 stack2 vss 0.5f
 .ends driver_clock
 
 .subckt phase_drivers eq pup eq1 pup1 dio1 dio2 dio3 dio4 prc1 prc2 prc3 prc4 src1 srp2 srp3 srp4 flw2 flw3 flw4
-+ kick1 kick2 kick3 kick4 drn1 drn2 drn3 drn4 lat xfer sink_on
++ drx1 kick2 kick3 kick4 drn1 drn2 drn3 drn4 lat xfer sink_on
 + eq_n pup_n eq1_p pup1_n dio1_p dio2_n dio3_n dio4_n prc1_n prc2_n prc3_n prc4_n src1_p srp2_n srp3_n srp4_n
-+ flw2_p flw3_p flw4_p kick1_p kick2_p kick3_p kick4_p drn1_n drn2_n drn3_n drn4_n
++ flw2_p flw3_p flw4_p drx1_n kick2_p kick3_p kick4_p drn1_n drn2_n drn3_n drn4_n
 + lat_p xfer_p xfer_n sink_p sink_n vdd vss
 
 * EQUALISE AND PULL-UP
@@ -72,12 +72,12 @@ xflw3 flw3 flw3_p vdd vss driver_low
 xflw4 flw4 flw4_p vdd vss driver_low
 
 * KICK
-xkick1 kick1 kick1_p vdd vss driver_high wp=2u wn=2u $ three in series of 2u give a 1 to 2 ns fall into the 0.36 pF kick capacitor
 xkick2 kick2 kick2_p vdd vss driver_high wp=1u wn=0.8u
 xkick3 kick3 kick3_p vdd vss driver_high wp=0.4u wn=0.3u
 xkick4 kick4 kick4_p vdd vss driver_high
 
 * DRAIN SWITCHES
+xdrx1 drx1 drx1_n vdd vss driver_high
 xdrn1 drn1 drn1_n vdd vss driver_high
 xdrn2 drn2 drn2_n vdd vss driver_high
 xdrn3 drn3 drn3_n vdd vss driver_high
@@ -114,7 +114,7 @@ cw16 srp4 vss 1f
 cw17 flw2 vss 1f
 cw18 flw3 vss 1f
 cw19 flw4 vss 1f
-cw20 kick1 vss 1f
+cw20 drx1 vss 1f
 cw21 kick2 vss 1f
 cw22 kick3 vss 1f
 cw23 kick4 vss 1f

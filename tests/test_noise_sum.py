@@ -17,10 +17,10 @@ VALUE = re.compile(r"^([a-z_0-9]+) = (\S+)$", re.MULTILINE)
 
 # Readings close to those of the noise bench at tt.
 PARTS = {"gain1": 0.9, "gain2": 4.6, "gain3": 36.5, "gain4": 309.0, "gain_latch": 2145.0,
-         "cgate1": 4e-12, "cg2": 3e-13, "cg3": 5.1e-14, "cg4": 2.2e-14,
-         "co2": 7.8e-14, "co3": 2.7e-14, "co4": 2.0e-14,
-         "charge1": 4.6e-13, "charge2": 7.8e-14, "charge3": 2.6e-14, "charge4": 1.8e-14,
-         "nut": 0.033, "kelvin": 300.0, "dt": 2e-7}
+         "cg2": 3e-13, "cg3": 5.1e-14, "cg4": 2.2e-14, "co2": 7.8e-14, "co3": 2.7e-14, "co4": 2.0e-14,
+         "charge1_fire1": 5.7e-13, "charge1_fire2": 5.4e-13,
+         "charge2": 7.8e-14, "charge3": 2.6e-14, "charge4": 1.8e-14,
+         "nut": 0.033, "kelvin": 300.0, "dt": 2.44e-7}
 
 
 def frequencies(per_decade=50, start=1e3, stop=1e10):
@@ -63,14 +63,14 @@ def figures(output):
 # KNOWN ANSWERS
 
 def test_single_pole_sampled_power():
-    s0, fc, dt = 1e-14, 1e6, 2e-7
+    s0, fc, dt = 1e-14, 1e6, PARTS["dt"]
     rows = [(f, pole(s0, fc)(f), 0.0) for f in frequencies()]
     assert noise_sum.sampled_power(rows, 1, dt) == pytest.approx(pole_power(s0, fc, dt), rel=0.03)
 
 
 def test_white_noise_doubles_and_slow_noise_drops():
-    # Far below 1/dt the two samples share the noise; far above, their difference doubles it.
-    s0, dt = 1e-14, 2e-7
+    # Far below 1/dt the two samples share the noise, and far above it their difference doubles it.
+    s0, dt = 1e-14, PARTS["dt"]
     slow = [(f, pole(s0, 1e3)(f), 0.0) for f in frequencies()]
     fast = [(f, pole(s0, 5e6)(f), 0.0) for f in frequencies()]
     assert noise_sum.sampled_power(slow, 1, dt) < 0.01 * s0 * math.pi / 2 * 1e3
@@ -95,28 +95,36 @@ def test_sampled_parts_by_hand(tmp_path):
     code, output = run_script(tmp_path)
     assert code == 0, output
     got = figures(output)
-    # sqrt(kT/4 pF) = 32.18 uV at 300 K over a gain of 0.9
-    assert got["reset_uvrms"] == pytest.approx(35.76, rel=1e-3)
-    # 2*33 mV*sqrt(q/0.46 pC) = 38.95 uV over 0.9
-    assert got["transfer_uvrms"] == pytest.approx(43.28, rel=1e-3)
+    assert "reset_uvrms" not in got
+    # 2*33 mV*sqrt(q/0.57 pC + q/0.54 pC) = 50.17 uV over a gain of 0.9
+    assert got["transfer_uvrms"] == pytest.approx(55.74, rel=1e-3)
     # 1 mV with sqrt(kT/20 fF) = 0.455 mV at the latch inputs, over 2145
     assert got["latch_uvrms"] == pytest.approx(0.5121, rel=1e-3)
     later = math.sqrt(((4.142e-21 / 3e-13 + 0.066 ** 2 * 1.602e-19 / 7.8e-14) / 4.6 ** 2
                        + (4.142e-21 / 5.1e-14 + 4.142e-21 / 7.8e-14 + 0.066 ** 2 * 1.602e-19 / 2.6e-14) / 36.5 ** 2
                        + (4.142e-21 / 2.2e-14 + 4.142e-21 / 2.7e-14 + 0.066 ** 2 * 1.602e-19 / 1.8e-14) / 309.0 ** 2))
     assert got["later_uvrms"] == pytest.approx(1e6 * later, rel=2e-3)
-    own = math.sqrt(sum(got[name] ** 2 for name in ["col_uvrms", "reset_uvrms", "transfer_uvrms",
-                                                    "later_uvrms", "latch_uvrms"]))
+    own = math.sqrt(sum(got[name] ** 2 for name in ["col_uvrms", "transfer_uvrms", "later_uvrms", "latch_uvrms"]))
     assert got["noise_uvrms"] == pytest.approx(own, rel=1e-4)
     assert got["col_uvrms"] < 1e-3
 
 
-def test_half_gain_doubles_the_reset_part(tmp_path):
+def test_half_gain_doubles_the_transfer_part(tmp_path):
     write_parts(tmp_path, dict(PARTS, gain1=0.45))
     write_spectra(tmp_path, pole(1e-30, 1e6), pole(1e-30, 1e6))
     code, output = run_script(tmp_path)
     assert code == 0, output
-    assert figures(output)["reset_uvrms"] == pytest.approx(71.52, rel=1e-3)
+    assert figures(output)["transfer_uvrms"] == pytest.approx(111.48, rel=1e-3)
+
+
+@pytest.mark.parametrize("fire1, fire2, expected", [(5.7e-13, 5.4e-13, 55.74), (5.4e-13, 5.7e-13, 55.74),
+                                                    (5.7e-13, 1.35e-13, 88.85)])
+def test_each_fire_adds_its_own_partition(tmp_path, fire1, fire2, expected):
+    write_parts(tmp_path, dict(PARTS, charge1_fire1=fire1, charge1_fire2=fire2))
+    write_spectra(tmp_path, pole(1e-30, 1e6), pole(1e-30, 1e6))
+    code, output = run_script(tmp_path)
+    assert code == 0, output
+    assert figures(output)["transfer_uvrms"] == pytest.approx(expected, rel=1e-3)
 
 
 # BROKEN INPUTS
@@ -129,16 +137,19 @@ def test_missing_files_fail(tmp_path):
     assert code == 1 and "no noise spectra" in output
 
 
-def test_missing_part_fails(tmp_path):
+@pytest.mark.parametrize("name", ["co3", "charge1_fire1", "charge1_fire2"])
+def test_missing_part_fails(tmp_path, name):
     parts = dict(PARTS)
-    del parts["co3"]
+    del parts[name]
     write_parts(tmp_path, parts)
     write_spectra(tmp_path, pole(1e-15, 1e6), pole(1e-15, 1e6))
     code, output = run_script(tmp_path)
-    assert code == 1 and "co3" in output
+    assert code == 1 and name in output
 
 
-@pytest.mark.parametrize("extra", ["nut 0.03\n", "dt oops\n", "dt\n", "other 1\n"])
+# The stage-1 parts of the single-fire deck (cgate1, charge1) are refused too.
+@pytest.mark.parametrize("extra", ["nut 0.03\n", "dt oops\n", "dt\n", "other 1\n", "cgate1 4e-12\n",
+                                   "charge1 4.6e-13\n"])
 def test_garbled_parts_fail(tmp_path, extra):
     parts = dict(PARTS)
     name = extra.split()[0]
@@ -149,11 +160,13 @@ def test_garbled_parts_fail(tmp_path, extra):
     assert code == 1 and output.startswith("Error:")
 
 
-def test_negative_part_fails(tmp_path):
-    write_parts(tmp_path, dict(PARTS, cgate1=-4e-12))
+# A reading that the deck could not take is written as -1.
+@pytest.mark.parametrize("name", ["charge1_fire1", "charge1_fire2", "gain1", "dt"])
+def test_unread_part_fails(tmp_path, name):
+    write_parts(tmp_path, dict(PARTS, **{name: -1}))
     write_spectra(tmp_path, pole(1e-15, 1e6), pole(1e-15, 1e6))
     code, output = run_script(tmp_path)
-    assert code == 1 and "cgate1" in output
+    assert code == 1 and name in output
 
 
 def test_swapped_columns_fail(tmp_path):
