@@ -131,10 +131,11 @@ part of the build that will cover it.
      - With the kit's mismatch the threshold at tt spreads from +1199 to below -500 uV over 20
        samples, against 150 uV for the mean plus three sigma.
      - blocks offset
-     - Not fixed yet: the offset design of the signal path comes next. The offset bench now
-       searches col - ref signed around zero, so every sample gives a figure. On the worst tt
-       sample stage 1 carries nine tenths of the offset, the columns 140 to 300 uV, the short
-       restart of stage 1 500 uV and what is left of stage 1 about 430 uV (doc/failures.rst).
+     - Partly fixed. The offset bench searches col - ref signed around zero, so every sample
+       gives a figure. On the worst tt sample of the first build stage 1 carried nine tenths of
+       the offset. Stage 1 now fires twice (findings 26 to 34), which took the sigma at tt from
+       719 to 145 uV in four recorded attempts (doc/failures.rst). Stage 2 is the largest part
+       left, and the row is still missed.
      - offset bench with 20 samples at tt, ss and ff by make mc (row open in signoff/pending)
    * - 14
      - The offset search covered 0 to 4095 uV, so a threshold below zero read exactly -500 uV, and
@@ -184,8 +185,9 @@ part of the build that will cover it.
      - Stage 1 keeps about 5 % of the previous conversion's difference, about 1 mV after a
        20-electron event.
      - weakens decisions after an event
-     - Not fixed yet: it goes with the offset design. The ripple bench reads each chord and the
-       base on the second of two conversions at the same input to keep this memory out.
+     - Both fires of stage 1 see the same stored history, so it cancels with the static terms
+       (not measured apart). The ripple bench still reads each chord and the base on the second
+       of two conversions at the same input.
      - channel bench's event conversion
    * - 20
      - The worst of 10 ripple samples at tt misses 100 uV, and a ripple sample cost 17 to 20
@@ -201,6 +203,92 @@ part of the build that will cover it.
      - Output offset storage of stage 1 on the stage-2 coupling capacitor fails on power, noise, a
        carry between conversions and ripple.
      - rejects a proposed fix
-     - Not built. The candidate is a correlated double fire of stage 1.
-     - not yet: the offset design
+     - Not built. Stage 1 fires twice instead (findings 26 to 34).
+     - review of the double fire below
 
+Review of the double fire
+-------------------------
+
+The correlated double fire of stage 1 changed the architecture, so one reviewer worked it through
+by hand from the specification and the changed plan before it was built. The plan as reviewed
+fired stage 1 first through crossed drain switches at zero input and then through straight ones
+after the pixel transfer, into outputs precharged once, with the kick taken from the level that
+the floating source reaches in the diode settle. Nothing was simulated in the review. The fix
+column says what the built design does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The one-cycle source pulse through a 0.5u/0.5u switch leaves 9 to 16 % of the source level,
+       only fire 1 has its source released on the edge that closes its drains, and fire 2 starts
+       with its drains 145 to 189 mV lower. The two fires' charges differ by up to 9 % at ss,
+       which leaves 110 to 135 uV of a 1.5 mV static term.
+     - blocks offset
+     - The source switch is 2u/0.13u, and both pulses fall in the cycle just before their drains
+       close (cycles 9 and 15). No cascode. What stage 1 leaves after the two fires is 21 to
+       65 uV on the worst samples at tt, against 2 mV before the second fire.
+     - offset bench by make mc; offset split in doc/failures.rst
+   * - 27
+     - With the source floating, the settle current at the diode opening is 0.11 to 0.14 uA and
+       the kick follows the pull-up lift, so a kick of 50 to 80 mV gives a stage-1 gain of 0.8 to
+       2.0, and the gain moves by 0.1 per mV of lift.
+     - blocks decision margin, noise, model gain
+     - The source is held at vss to the first cycle of the settle and then floats, which gives a
+       kick of 144 mV and a stage-1 gain of 3.8 at tt. The kick still follows the lift; a
+       replica level was not built.
+     - channel bench stage gains at tt, ss and ff; noise bench
+   * - 28
+     - After power-down the first settle starts from the balance of pull-up and diode, so the
+       first conversions run at a lower stage-1 gain, and on a mismatch sample the first correct
+       bit comes after about 5.9 us.
+     - blocks wake-up on silicon
+     - The wake-up stretch replays cycles 16 to 31 of the table with no fire, latch or transfer,
+       so the first conversion starts from the same pre-resets and settles as every later one.
+     - wakeup bench (without mismatch)
+   * - 29
+     - The load capacitors' mismatch times the drop of two fires is 36 to 45 uV sigma at the
+       input, whatever the sizes.
+     - blocks offset
+     - Not removed. The loads grew to 1.5 pF with Ci at 5.5 pF, which lowers it by about a tenth.
+     - offset bench by make mc
+   * - 30
+     - Stage 2 settles for 7 cycles instead of 10, so its restart residue grows 1.43-fold.
+     - blocks offset
+     - Stages 2 to 4 are pre-reset together in cycles 28 and 29, after stage 4's freeze, and
+       settle from cycle 30, so stage 2 settles for 11 cycles. Its pair is 10u/0.5u.
+     - offset split in doc/failures.rst
+   * - 31
+     - With flw2 from cycle 10 and drn2 from 16, stage 2 follows with open drains.
+     - risk (power, stage-2 gain)
+     - Not built that way: flw2 and drn2 keep cycles 16 to 18 and 16 to 21, which follow both
+       fires' drop of about 0.4 V at tt.
+     - channel bench stage gains at ss
+   * - 32
+     - Two fires raise the channel's noise to about 84, 82 and 95 uVrms, and to about 109 uVrms at
+       ff with 1.08 V. The noise bench read the fire from kick1_p and counted one transfer and the
+       stage-1 reset.
+     - blocks noise at a crossing
+     - The noise bench counts both fires' partition noise from their own charges, drops the
+       stage-1 gate reset, which both fires share, and takes the column's sample spacing between
+       the two fires. Ci grew from 4 to 5.5 pF.
+     - noise bench at tt, ss and ff and at the crossings; tests/test_noise_sum.py
+   * - 33
+     - With the source floating the settle forgets a column move more slowly, so a 20-electron
+       event can leave 40 to 240 uV on the next threshold.
+     - risk to decisions after an event
+     - Not measured apart. The stage-1 memory that both fires share cancels with the static terms.
+     - channel bench's event conversion at tt, ss and ff
+   * - 34
+     - If drx1 takes kick1's bit with its INVERTED and PHASE_OFF entries left, the crossed switches
+       are closed in every cycle but fire 1. The plan placed the pixel transfer at cycle 11,
+       inside fire 1.
+     - minor
+     - Bit 19 is cleared in both masks. The row logic transfers in cycle 12 (README, sync port).
+     - channel and powerdown benches

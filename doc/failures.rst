@@ -223,8 +223,70 @@ place, so every channel device kept its own draw (checked on the printed delvto 
   far above the review's estimate of about 90 uV, in a sample whose pair has a threshold
   difference of 9.5 mV.
 
-No fix yet: the offset design of the signal path comes next, and the correlated double fire of
-stage 1 is meant to cancel b and c together.
+The correlated double fire of stage 1 was then built to cancel b and c together (next entry).
+
+Offset with the double fire
+---------------------------
+
+Stage 1 now fires twice into outputs precharged once, first through crossed drain switches at zero
+input and then through straight ones after the pixel transfer, so every static stage-1 term
+cancels to the extent the two fires match. We ran bench/offset.sp with 20 samples at tt on scratch
+copies of each step (schematic, same seeds, so a sample keeps its draws where only sizes change):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Sigma (uV)
+     - Mean + 3 sigma (uV)
+   * - before
+     - one fire
+     - 719
+     - 2201
+   * - 1
+     - double fire as reviewed: fires in cycles 10 and 16, kick from the floating source's settle
+       level (190 mV), source pulses in cycles 9 and 14 through a 0.5u/0.5u switch
+     - 315
+     - 974
+   * - 2
+     - source switch 2u/0.13u with pulses in cycles 9 and 15, stages 2 to 4 pre-reset in cycles
+       28 and 29, stage-2 pair 4u/0.5u; source held one cycle into the settle (89 mV kick)
+     - 178
+     - 581
+   * - 3
+     - stage-1 diode opening moved from cycle 8 to cycle 4
+     - 152
+     - 484
+   * - 4
+     - Ci 5.5 pF and loads 1.5 pF, stage-2 pair 10u/0.5u, source floating from the first cycle
+       of the settle (144 mV kick)
+     - 145
+     - 437
+
+Attempt 2 with the full kick gave 261 uV sigma. Attempt 3 missed the noise row (101 uVrms at tt,
+with a stage-1 gain of 3.1 and 0.29 pC a fire), and attempt 4 is what the design keeps, with 79.7,
+88.2 and 98.1 uVrms at tt, ss and ff and 2.93 uW at tt.
+
+We split the worst samples by stage from each conversion of the search: stage k's output against
+its input gives its gain and, from the intercept, its own offset, which is referred to the
+stage-1 gates through the gains before it.
+
+- Attempt 1, sample 19 (-614 uV): the crossed fire put 9.6 mV on the stage-1 outputs, a static
+  term of 2.1 mV at the gates, and the straight fire cancelled it to 93 uV. Stage 2 carried
+  340 uV. It settled for only 7 cycles, and two fires of 0.25 V each left its gates 0.5 V below
+  their reset level.
+- Attempt 2, four samples: stage 1 left at most 32 uV and stage 2 up to 172 uV. The column and
+  the reference moved apart by up to 165 uV between the two fires. The settle current stops at the
+  diode opening, and the column's step recovers through source impedances that differ by a few
+  percent, so fire 1 two cycles later saw part of it and fire 2 none.
+- Attempt 3, three samples: the column term fell to 17 uV, stage 1 left 21 to 65 uV, stage 2 68
+  to 161 uV and stage 3 up to 40 uV.
+
+A systematic part was checked once without mismatch (attempt 3): 2 uV. Stage 2's own offset did
+not shrink when its pair went from 4u to 10u, so it is not its pair's threshold, and its cause is
+not found yet. Stage 2 is the largest part left, ahead of stage 1's residue and the load
+mismatch times the drop of two fires (finding 29 of the design review), and the row stays open.
 
 Wake-up at the fast crossings with the sink hold
 ------------------------------------------------

@@ -73,8 +73,8 @@ module poira_seq (
     // Stage 1 is pre-reset from cycle 19, with the pixel reset and right after its
     // own freeze, and its gates stay equalised until the column has returned (cycle
     // 23). Its diode settles from cycle 24 to cycle 3 of the next conversion with its
-    // source floating from cycle 25, so the settle charge lifts the source to the level
-    // that both fires start from. The diode opens at cycle 4, six cycles before the
+    // source floating, so the settle charge lifts the source to the level that both
+    // fires start from. The diode opens at cycle 4, six cycles before the
     // first fire, so the column has recovered from the settle current. Each fire pulls
     // the source to vss for one cycle with the drains open and then closes the drains,
     // crossed before the pixel transfer of cycle 12 and straight after it. The outputs

@@ -6,13 +6,16 @@ photoelectron step, and it holds that bit for the row logic. It runs from the sh
 (1.08 to 1.32 V, 0 to 85 C), has a power-down pin, and wakes up in a fixed number of clock cycles.
 
 The signal path is fully differential. The column and a reference each pass a 4 pF DC-blocking
-capacitor into four charge-transfer amplifier (CTA) stages with a gain of about 5 each, and a
+capacitor into four charge-transfer amplifier (CTA) stages with a gain of about 4 to 9 each, and a
 StrongARM latch resolves the amplified difference into a pseudo-static flip-flop. Each stage
-stores its own threshold on its input capacitors every conversion, so the pair mismatch of the
-stages does not reach the threshold. A cascoded NMOS sink biases the pixel source follower. Its
-output gates are held from the stage-1 diode opening until that diode closes again, so the noise
-of its reference side drops out of the two samples of the column. A SystemVerilog sequencer makes
-the phases from the row clock.
+stores its own threshold on its input capacitors every conversion. Stage 1 then fires twice into
+outputs that are precharged once: first through crossed drain switches before the pixel
+transfer, then through straight ones after it, so its outputs keep the difference of the two
+fires and whatever stage 1 adds by itself (the rest of its stored threshold, its memory of the
+last conversion, the kT/C of its gate reset) cancels. A cascoded NMOS sink biases the pixel
+source follower. Its output gates are held from the stage-1 diode opening until that diode closes
+again, so the noise of its reference side drops out of the two fires. A SystemVerilog sequencer
+makes the phases from the row clock.
 
 ```
  pixel (bench)        +------------------------------ poira_column --------------------------------+
@@ -51,14 +54,14 @@ is drawn or extracted yet.
 |---|---|---|---|---|---|
 | function_tt, bits wrong of 100 | 0 | 0 | | | met |
 | decisions, bits wrong of 100 | 0 | 0 | 0 | 0 | met |
-| active_power | 3 uW at tt | 2.64 uW | (1.94) | (3.39) | met |
-| powerdown, vdd + ibias + col + ref | 20 nA | 1.23 nA | 0.70 nA | 17.6 nA | met |
+| active_power | 3 uW at tt | 2.92 uW | (1.89) | (4.07) | met |
+| powerdown, vdd + ibias + col + ref | 20 nA | 1.12 nA | 0.69 nA | 16.9 nA | met |
 | wakeup, worst of eight releases | 2.6 us | 2.04 us | 2.04 us | 2.04 us | met |
-| noise of the channel, estimate | 100 uVrms | 76.1 | 74.2 | 87.6 | met |
+| noise of the channel, estimate | 100 uVrms | 79.7 | 88.2 | 98.1 | met |
 | offset, mean + 3 sigma of 20 samples | 150 uV | 2201 | 2871 | 2682 | missed, open (make mc) |
 | ripple, worst of 10 samples | 100 uV | 227 | 611 (8 of 10) | 498 | missed, open (make mc) |
 | decisions at 1.3 MS/s (stretch) | 0 | 1 | 1 | 1 | stretch, missed, outside CI |
-| noise of the channel (stretch) | 75 uVrms | 76.1 | 74.2 | 87.6 | stretch, missed at tt and ff |
+| noise of the channel (stretch) | 75 uVrms | 79.7 | 88.2 | 98.1 | stretch, missed |
 | model, sequencer bench and flow | | | | | not built yet |
 
 The offset samples have a sigma of 719 to 948 uV, and the worst ripple readings lie beyond the
@@ -67,15 +70,16 @@ gave no figure, because their chord gains came out of opposite sign. Both rows w
 offset design of the signal path.
 
 The noise row is the channel's own input-referred noise, estimated from .noise of the column and
-the sampled kT/C and partition charges of the transient: the sink and input capacitors, every
-stage's reset, fire and second precharge, and the latch. The bench pixel's follower is not part
+the sampled kT/C and partition charges of the transient: the sink and input capacitors between
+the two stage-1 fires, both fires' partition noise, every later stage's reset, fire and second
+precharge, and the latch. The stage-1 gate reset is shared by both fires and cancels. The bench pixel's follower is not part
 of the channel and is printed apart by the same bench:
 
 | Noise (uVrms, schematic, final CI run) | tt | ss | ff |
 |---|---|---|---|
-| channel (the row) | 76.1 | 74.2 | 87.6 |
-| bench pixel follower | 95.4 | 92.3 | 112.7 |
-| total at the input | 122.1 | 118.5 | 142.7 |
+| channel (the row) | 79.7 | 88.2 | 98.1 |
+| bench pixel follower | 100.5 | 96.8 | 120.9 |
+| total at the input | 128.2 | 130.9 | 155.7 |
 
 At 1.3 MS/s (`signoff sim bench/mc.toml channel_fast`, run before the sink hold) the one wrong bit
 at every corner is the 700 uV step two conversions after the 20-electron event, so the channel
@@ -86,8 +90,12 @@ between a 0.7 and a 0.3 mV conversion (stage 4 is compressed at that input):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| cm_latch_v (lowest of 100) | 0.74 V | 0.68 V | 0.77 V |
-| stage gains 1 to 4 | 4.5, 8.0, 8.7, 6.6 | 4.2, 7.5, 8.7, 6.4 | 4.4, 7.9, 7.5, 6.9 |
+| cm_latch_v (lowest of 100) | 0.80 V | 0.69 V | 0.81 V |
+| stage gains 1 to 4 | 3.2, 8.7, 9.0, 6.4 | 2.3, 8.3, 8.7, 6.6 | 3.4, 5.4, 8.7, 3.1 |
+
+Stage 1's gain follows its kick, which is the level that its floating source reaches in the
+diode settle, and so the pull-up lift of its gates from vdd. It is lowest at ss and highest at
+ff, where the two fires leave stage 2's gates so low that stage 2 fires weakly.
 
 Open items, with their reasons, are listed in `signoff/pending`, and the design failures met so
 far in `doc/failures.rst`.
