@@ -12,10 +12,47 @@ each on a machine with 8 cores, which is close to their CPU time.
 CI
 --
 
-The final CI run, `.ci/run` on a clean clone of this build with an empty HOME, took 20 minutes
-20 seconds on 8 cores and 94.2 CPU-minutes (user time of the whole run, with the build and 88
-pytest cases in 2.5 minutes). Its last line was SIGNOFF OPEN, with spec 6 of 14 items and the
-planted fault passed. The seconds of each ngspice run, from the run folders:
+The last CI run, `.ci/run` on a clean clone of the double-fire design (commit e9e192b) with an
+empty HOME and nothing else running, took 35 minutes 47 seconds on 8 cores and 141.6 CPU-minutes
+(user and system time of the whole run, with the build and 98 pytest cases in 3.5 minutes). Its
+last line was SIGNOFF OPEN, with spec 6 of 14 items and the planted fault passed. The seconds of
+each ngspice run, from the run folders:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - channel (105 conversions)
+     - 1775
+     - 1766
+     - 1802
+   * - wakeup (eight releases)
+     - 1136
+     - 1092
+     - 1167
+   * - noise
+     - 144
+     - 158
+     - 155
+   * - powerdown
+     - 80
+     - 90
+     - 88
+
+That is over the aim of 30 minutes on 8 cores, and within the 150 CPU-minutes. Every bench took
+about 1.7 times its seconds in the earlier CI runs below, and most of it is the machine: the
+single-fire design's powerdown bench at tt (commit d065c88) took 76 s beside the double-fire
+design's 86 s, run side by side on this machine after the CI run, against 48 s in the earlier
+runs. So the double fire costs about an eighth more time a conversion, and this machine ran
+about 1.6 times slower than the one of the earlier runs. An earlier CI run of the same commit
+that shared the machine with the make mc run took 33 minutes 50 seconds and 142.4 CPU-minutes.
+
+The earlier CI runs, on the single-fire design, took 20 minutes 20 seconds and 94.2
+CPU-minutes, 20 minutes 56 seconds and 97.1 CPU-minutes, and 25 minutes 11 seconds and 113.1
+CPU-minutes, with these seconds in the first of them:
 
 .. list-table::
    :header-rows: 1
@@ -45,20 +82,12 @@ planted fault passed. The seconds of each ngspice run, from the run folders:
      - 57
      - 52
 
-The runs add up to 91.4 CPU-minutes, so a CI machine with 2 cores needs about 47 minutes of its
-120. The offset and ripple benches are not in this run. With their 90 trains (274 CPU-minutes in
-the make mc run below) CI would need about 370 CPU-minutes, over the budget of 150. Even at 3 s a
-conversion their 1,770 conversions would take about 89 CPU-minutes, more than the 56 that are
-left.
+With their 90 trains (274 CPU-minutes in the make mc run below) the offset and ripple benches
+would take CI to about 370 CPU-minutes, over the budget of 150. Even at 3 s a conversion their
+1,770 conversions would take about 89 CPU-minutes, more than what is left.
 
-A second run on the final commit, whose changes after the first are in the shared code of the two
-post scripts, docs and comments, took 20 minutes 56 seconds and 97.1 CPU-minutes and gave the same
-figures. A third, on the commit that writes the noise parts in a loop, took 25
-minutes 11 seconds and 113.1 CPU-minutes with the same figures, although nothing that the benches
-simulate changed between the three runs.
-
-The run before this build, with chgtol = 1e-16 C, took 32 minutes on 8 cores and 151 CPU-minutes,
-one minute over the budget, which is why this build uses 3e-16 C.
+A run of the single-fire design with chgtol = 1e-16 C took 32 minutes on 8 cores and 151
+CPU-minutes, one minute over the budget, which is why the design uses 3e-16 C.
 
 Cost of a conversion
 --------------------
@@ -113,64 +142,100 @@ they cannot join CI within its 150 CPU-minutes at this cost a conversion.
 Corner crossings
 ----------------
 
-`signoff sim -j 8 bench/crossings.toml channel noise powerdown wakeup --corner
-ff_low,ss_high,ss_bcs,ff_wcs` runs the whole channel outside CI at the crossings that the
-specification's ranges allow. The channel runs are from before the power-down clamp of the sink's
-held gates, which is off while the channel runs; the other figures are from the final design.
+`signoff sim -j 4 bench/crossings.toml noise powerdown --corner ff_low,ss_high,ss_bcs,ff_wcs` and
+the same for channel and wakeup run the channel outside CI at the crossings that the
+specification's ranges allow. These runs are of the double-fire design, beside other runs.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Process, supply, temperature, passives
-     - Bits wrong of 100
-     - Active power (uW)
      - Noise of the channel (uVrms)
      - Power-down (nA)
-     - Wake-up (us)
    * - ff_low
      - ff, 1.08 V, 85 C, bcs
-     - 0
-     - 2.02
-     - 99.0
-     - 15.0
-     - 2.04
+     - 118.1 (missed)
+     - 14.7
    * - ss_high
      - ss, 1.32 V, 0 C, wcs
-     - 0
-     - 3.41
-     - 65.7
-     - 0.80
-     - 2.04
+     - 65.2
+     - 0.69
    * - ss_bcs
      - ss, 1.08 V, 0 C, bcs
-     - 0
-     - 1.80
-     - 77.6
+     - 84.5
      - 0.68
-     - 2.04
    * - ff_wcs
      - ff, 1.32 V, 85 C, wcs
-     - 0
-     - 3.63
-     - 83.2
-     - 17.7
-     - 2.04
+     - 96.0
+     - 16.8
 
-Every row holds at every crossing. The noise at ff with 1.08 V is 1 uV inside its row, with the
-partition noise of stage 1 (59 uV) and the later stages (53 uV) the largest parts, because the
-stage gains are lowest there. Active power is a row at typical only, so the 3.41 and 3.63 uW at
-1.32 V are recorded and not held to it. The first run found the wake-up missed at ff with 1.08 V
-and at ff with wcs passives (7.26 us), which the power-down clamp of the sink's held gates mended
-(doc/failures.rst).
+The channel runs at the four crossings ran at low priority beside the make mc run and were
+stopped while the last CI run was measured, and signoff ended them at their 60-minute limit, so
+the double-fire design has no crossing figures for bits and active power yet.
+
+The noise at ff with 1.08 V misses its row: 118.1 uVrms, with the partition noise of the two
+stage-1 fires (77.5 uV) and the later stages (77.9 uV) the largest parts. Stage 1's kick is the
+level that its floating source reaches in the diode settle, so it follows the pull-up lift of its
+gates from vdd, which is smallest at low supply, and the gain from the input to stage 2's gates
+falls to 2.6 there (3.3 at tt). A pre-reset of the gates to a fixed level, finding 27 of the
+design review, would hold the kick over supply. It is not built, and the miss is listed in
+signoff/pending. Active power is a row at typical only, so the figures at 1.32 V are recorded and
+not held to it.
+
+Before the double fire every row held at every crossing (noise 99.0, 65.7, 77.6 and 83.2 uVrms,
+power-down 15.0, 0.80, 0.68 and 17.7 nA, wake-up 2.04 us, no bit wrong). The first of those runs
+found the wake-up missed at ff with 1.08 V and at ff with wcs passives (7.26 us), which the
+power-down clamp of the sink's held gates mended (doc/failures.rst).
 
 Offset and ripple
 -----------------
 
-`signoff sim -j 6 bench/mc.toml offset ripple --corner tt,ss,ff` on the final design (chgtol =
-3e-16 C, sink hold) took 46.2 minutes beside two other runs and 274 CPU-minutes. Every ngspice
-run completed. The sink hold added devices ahead of the channel in the netlist, so these samples
-draw other mismatch than those of the run before it.
+`signoff sim -j 8 bench/mc.toml offset ripple random channel_fast --corner tt,ss,ff` on the
+double-fire design, beside the corner crossings and, for its ripple part, beside the last CI run.
+Eight offset runs (ss samples 17 to 20 and ff samples 1 to 4) and the three channel_fast runs
+were stopped by mistake from this shell. The eight offset decks were then run again by ngspice
+in folders of their own, from the decks that signoff had written, with the same seeds, so every
+sample has its figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean (uV)
+     - Sigma (uV)
+     - Mean plus three sigma (uV)
+     - Lowest and highest sample (uV)
+   * - tt
+     - -3
+     - 145
+     - 437
+     - -274, +190
+   * - ss
+     - -15
+     - 147
+     - 456
+     - -274, +198
+   * - ff
+     - -15
+     - 223
+     - 684
+     - -474, +382
+
+The ripple bench read the double-fire design's shift at every ff sample and at ss samples 7
+to 10: worst 89.9 uV at ff (sample 6; the ten samples 27.6 to 89.9 uV) and 76.2 uV at ss (samples
+7 to 10: 57.0, 76.2, 21.1 and 28.6 uV), each read inside the plus and minus 100 uV chords. The tt
+samples and ss samples 1 to 6 ran at low priority beside the last CI run, were stopped while it
+was measured, and signoff ended them at its 30-minute limit. The readout has not been
+checked against the full search on this design. In the same batch the channel at 1.3 MS/s (channel_fast)
+read every bit right at tt, ss and ff.
+
+Before the double fire
+~~~~~~~~~~~~~~~~~~~~~~
+
+`signoff sim -j 6 bench/mc.toml offset ripple --corner tt,ss,ff` on the single-fire design
+(chgtol = 3e-16 C, sink hold) took 46.2 minutes beside two other runs and 274 CPU-minutes. Every
+ngspice run completed.
 
 .. list-table::
    :header-rows: 1
@@ -260,7 +325,10 @@ yet, and the readout overstates this sample by a factor of eight.
 Random photon sequence
 ----------------------
 
-`signoff sim -j 2 bench/mc.toml random --corner tt,ss,ff` on the final design (chgtol =
+The random runs of the double-fire design had not finished when this record was written, so the
+figures below are of the single-fire design.
+
+`signoff sim -j 2 bench/mc.toml random --corner tt,ss,ff` on the single-fire design (chgtol =
 3e-16 C, sink hold): 100 scored conversions of Poisson arrivals (mean 1 electron, 1 mV an
 electron, fixed seed), after five warm-up conversions. All three runs completed with no bit wrong,
 as they had at chgtol = 1e-15 C before the sink hold. The electron counts of the scored

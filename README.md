@@ -58,16 +58,19 @@ is drawn or extracted yet.
 | powerdown, vdd + ibias + col + ref | 20 nA | 1.12 nA | 0.69 nA | 16.9 nA | met |
 | wakeup, worst of eight releases | 2.6 us | 2.04 us | 2.04 us | 2.04 us | met |
 | noise of the channel, estimate | 100 uVrms | 79.7 | 88.2 | 98.1 | met |
-| offset, mean + 3 sigma of 20 samples | 150 uV | 2201 | 2871 | 2682 | missed, open (make mc) |
-| ripple, worst of 10 samples | 100 uV | 227 | 611 (8 of 10) | 498 | missed, open (make mc) |
-| decisions at 1.3 MS/s (stretch) | 0 | 1 | 1 | 1 | stretch, missed, outside CI |
+| offset, mean + 3 sigma of 20 samples | 150 uV | 437 | 456 | 684 | missed, open (make mc) |
+| ripple, worst of 10 samples | 100 uV | not run | 76.2 (4 of 10) | 89.9 | open (make mc) |
+| decisions at 1.3 MS/s (stretch) | 0 | 0 | 0 | 0 | stretch, met, outside CI |
 | noise of the channel (stretch) | 75 uVrms | 79.7 | 88.2 | 98.1 | stretch, missed |
 | model, sequencer bench and flow | | | | | not built yet |
 
-The offset samples have a sigma of 719 to 948 uV, and the worst ripple readings lie beyond the
-100 uV chords of the ripple bench, so those figures are extrapolated. Two ripple samples at ss
-gave no figure, because their chord gains came out of opposite sign. Both rows wait for the
-offset design of the signal path.
+The offset samples have a sigma of 145, 147 and 223 uV at tt, ss and ff, against 719 to 948 uV
+before stage 1 fired twice. Four recorded attempts and the split by stage that leads to the
+design are in doc/failures.rst: stage 2 is the largest part left.
+
+The ripple figures are the readout of the latch inputs inside its plus and minus 100 uV chords.
+The tt samples and six ss samples of the last make mc run did not complete (doc/runtime.rst), so
+the row is open there.
 
 The noise row is the channel's own input-referred noise, estimated from .noise of the column and
 the sampled kT/C and partition charges of the transient: the sink and input capacitors between
@@ -81,9 +84,10 @@ of the channel and is printed apart by the same bench:
 | bench pixel follower | 100.5 | 96.8 | 120.9 |
 | total at the input | 128.2 | 130.9 | 155.7 |
 
-At 1.3 MS/s (`signoff sim bench/mc.toml channel_fast`, run before the sink hold) the one wrong bit
-at every corner is the 700 uV step two conversions after the 20-electron event, so the channel
-still remembers the event at that rate.
+At 1.3 MS/s (`signoff sim bench/mc.toml channel_fast`) every bit is right at tt, ss and ff. The
+single-fire design read the 700 uV step two conversions after the 20-electron event wrong at
+every corner. What stage 1 keeps of the event is shared by both fires, which we take to be why
+it is gone (not measured apart).
 
 The channel bench also prints the latch-input common mode and the gain of each stage, taken
 between a 0.7 and a 0.3 mV conversion (stage 4 is compressed at that input):
