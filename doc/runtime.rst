@@ -170,9 +170,9 @@ specification's ranges allow. These runs are of the double-fire design, beside o
      - 96.0
      - 16.8
 
-The channel runs at the four crossings ran at low priority beside the make mc run and were
-stopped while the last CI run was measured, and signoff ended them at their 60-minute limit, so
-the double-fire design has no crossing figures for bits and active power yet.
+The channel and wake-up runs at the four crossings ran at low priority beside the make mc run and
+were stopped while the last CI run was measured, and signoff ended them at their 60-minute limit,
+so the double-fire design has no crossing figures for bits, active power and wake-up yet.
 
 The noise at ff with 1.08 V misses its row: 118.1 uVrms, with the partition noise of the two
 stage-1 fires (77.5 uV) and the later stages (77.9 uV) the largest parts. Stage 1's kick is the

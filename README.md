@@ -84,6 +84,10 @@ of the channel and is printed apart by the same bench:
 | bench pixel follower | 100.5 | 96.8 | 120.9 |
 | total at the input | 128.2 | 130.9 | 155.7 |
 
+At the crossing of ff with 1.08 V and 85 C, outside CI, the channel's noise is 118.1 uVrms,
+over the row, because stage 1's kick follows the pull-up lift of its gates from vdd. The miss is
+listed in signoff/pending (doc/runtime.rst, corner crossings).
+
 At 1.3 MS/s (`signoff sim bench/mc.toml channel_fast`) every bit is right at tt, ss and ff. The
 single-fire design read the 700 uV step two conversions after the 20-electron event wrong at
 every corner. What stage 1 keeps of the event is shared by both fires, which we take to be why
