@@ -226,7 +226,9 @@ The ripple bench read the double-fire design's shift at every ff sample and at s
 to 10: worst 89.9 uV at ff (sample 6; the ten samples 27.6 to 89.9 uV) and 76.2 uV at ss (samples
 7 to 10: 57.0, 76.2, 21.1 and 28.6 uV), each read inside the plus and minus 100 uV chords. The tt
 samples and ss samples 1 to 6 ran at low priority beside the last CI run, were stopped while it
-was measured, and signoff ended them at its 30-minute limit. The readout has not been
+was measured, and signoff ended them at its 30-minute limit. We ran the ten tt decks that signoff
+had written again with ngspice, in folders of their own, and read them with bench/ripple_shift.py
+by hand: worst 76.8 uV (sample 1; the ten samples 6.6 to 76.8 uV). The readout has not been
 checked against the full search on this design. In the same batch the channel at 1.3 MS/s (channel_fast)
 read every bit right at tt, ss and ff.
 

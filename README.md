@@ -59,7 +59,7 @@ is drawn or extracted yet.
 | wakeup, worst of eight releases | 2.6 us | 2.04 us | 2.04 us | 2.04 us | met |
 | noise of the channel, estimate | 100 uVrms | 79.7 | 88.2 | 98.1 | met |
 | offset, mean + 3 sigma of 20 samples | 150 uV | 437 | 456 | 684 | missed, open (make mc) |
-| ripple, worst of 10 samples | 100 uV | not run | 76.2 (4 of 10) | 89.9 | open (make mc) |
+| ripple, worst of 10 samples | 100 uV | 76.8 | 76.2 (4 of 10) | 89.9 | open at ss (make mc) |
 | decisions at 1.3 MS/s (stretch) | 0 | 0 | 0 | 0 | stretch, met, outside CI |
 | noise of the channel (stretch) | 75 uVrms | 79.7 | 88.2 | 98.1 | stretch, missed |
 | model, sequencer bench and flow | | | | | not built yet |
@@ -69,8 +69,8 @@ before stage 1 fired twice. Four recorded attempts and the split by stage that l
 design are in doc/failures.rst: stage 2 is the largest part left.
 
 The ripple figures are the readout of the latch inputs inside its plus and minus 100 uV chords.
-The tt samples and six ss samples of the last make mc run did not complete (doc/runtime.rst), so
-the row is open there.
+Six ss samples of the last make mc run did not complete, and the tt samples were run again by
+hand from the decks that signoff wrote (doc/runtime.rst), so the row stays open.
 
 The noise row is the channel's own input-referred noise, estimated from .noise of the column and
 the sampled kT/C and partition charges of the transient: the sink and input capacitors between
