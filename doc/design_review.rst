@@ -197,7 +197,7 @@ part of the build that will cover it.
        threshold (29 conversions a sample). On the worst sample of the final make mc run the full
        search reads 76 uV where the readout reads 611 uV, and no single part of the channel
        carries the ripple (doc/runtime.rst). With stage 1 firing twice the readout gives 89.9 uV
-       on the worst ff sample and 76.2 uV on four ss samples; tt is not run yet.
+       on the worst ff sample, 76.2 uV on four ss samples and 76.8 uV at tt.
      - ripple bench with 10 samples at tt, ss and ff by make mc (row open in signoff/pending)
    * - 21 to 25
      - Output offset storage of stage 1 on the stage-2 coupling capacitor fails on power, noise, a
