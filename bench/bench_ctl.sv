@@ -31,7 +31,7 @@ module bench_ctl (
   // SCHEDULE
   localparam logic [7:0] WARM_CONV   = 8'd5;
   localparam logic [7:0] SCORED_CONV = 8'd100;
-  localparam logic [7:0] EVENT_CONV  = 8'd56;  // scored conversion 51, a 700 uV slot
+  localparam logic [7:0] EVENT_CONV  = 8'd55;  // scored conversion 50, a 300 uV slot followed by 700 uV
   localparam logic [3:0] LAST_SEARCH = 4'd8;   // search 0 without ripple, 1 to 8 at phases 0 to 7
 
   // AMPLITUDES IN UV

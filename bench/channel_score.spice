@@ -6,6 +6,7 @@ vpd pd 0 0
 .save v(sync) v(dout) v(st3_a) v(errors) v(scored) v(col_uv) v(xdut.outp) v(xdut.outn) i(vsupply)
 .save v(xdut.xcascade.o1p) v(xdut.xcascade.o1n) v(xdut.xcascade.o2p) v(xdut.xcascade.o2n)
 .save v(xdut.xcascade.o3p) v(xdut.xcascade.o3n)
+.save v(xdut.xcascade.g2p) v(xdut.xcascade.g2n) v(xdut.xcascade.xs2.s)
 
 .control
 let t_stop = 32*tclk*108 + 2u
@@ -93,4 +94,93 @@ echo "gain1 = $&gain1"
 echo "gain2 = $&gain2"
 echo "gain3 = $&gain3"
 echo "gain4 = $&gain4"
+
+* EVENT MEMORY
+* event_conv is EVENT_CONV of bench_ctl.sv, counted from 0 at the first sync, so it is seen at
+* sync rise event_conv + 1. The conversions read are event_conv - 2 (300 uV), event_conv - 1
+* (700 uV), the event and event_conv + 1 (700 uV), each at the end of stage 2's window.
+let event_conv = 55
+let offsets = vector(4) - 2
+let unread = 1e30
+let event_amp = vector(4)
+let event_diff = vector(4)
+let event_ok = 1
+let n = 0
+while n < 4
+  let conversion = event_conv + offsets[n]
+  let rise = conversion + 1
+  let t_sync = -1
+  meas tran t_sync when v(sync)=0.6 rise=$&rise
+  let t_end = t_sync + 22*tclk - 1n
+  let amp_read = unread
+  let o2p_read = unread
+  let o2n_read = unread
+  meas tran amp_read find v(col_uv) at=$&t_end
+  meas tran o2p_read find v(xdut.xcascade.o2p) at=$&t_end
+  meas tran o2n_read find v(xdut.xcascade.o2n) at=$&t_end
+  if t_sync < 0 or amp_read >= unread or o2p_read >= unread or o2n_read >= unread
+    echo "Error: conversion $&conversion cannot be read for the event memory"
+    let event_ok = 0
+  end
+  let event_amp[n] = amp_read
+  let event_diff[n] = o2p_read - o2n_read
+  let n = n + 1
+end
+
+* Input-referred shift of the step after the event against the same step without one, with
+* the slope from the input to the stage-2 outputs taken between the two normal conversions.
+if event_ok
+  let amp_event = event_amp[2]
+  let amp_step = event_amp[1] - event_amp[0]
+  let diff_step = event_diff[1] - event_diff[0]
+  if amp_event < 10000
+    echo "Error: conversion $&event_conv holds $&amp_event uV, not the 20 mV event"
+  else
+    if abs(amp_step) < 1 or diff_step = 0
+      echo "Error: the two conversions before the event give no stage-2 slope"
+    else
+      let o2_slope = diff_step/amp_step
+      let event_shift_uv = (event_amp[3] - event_amp[1]) - (event_diff[3] - event_diff[1])/o2_slope
+      echo "event_shift_uv = $&event_shift_uv"
+    end
+  end
+end
+
+* STAGE-2 LOW LEVEL
+* Lowest of both stage-2 gates and the pair's source over stage 2's window, cycles 16 to 21,
+* in every scored conversion
+let stage2_low_v = unread
+let low_missing = 0
+let k = 6
+while k <= 105
+  let t_sync = -1
+  meas tran t_sync when v(sync)=0.6 rise=$&k
+  let t_from = t_sync + 16*tclk
+  let t_to = t_sync + 22*tclk
+  let low_gp = unread
+  let low_gn = unread
+  let low_source = unread
+  meas tran low_gp min v(xdut.xcascade.g2p) from=$&t_from to=$&t_to
+  meas tran low_gn min v(xdut.xcascade.g2n) from=$&t_from to=$&t_to
+  meas tran low_source min v(xdut.xcascade.xs2.s) from=$&t_from to=$&t_to
+  if t_sync < 0 or low_gp >= unread or low_gn >= unread or low_source >= unread
+    let low_missing = low_missing + 1
+  else
+    if low_gp < stage2_low_v
+      let stage2_low_v = low_gp
+    end
+    if low_gn < stage2_low_v
+      let stage2_low_v = low_gn
+    end
+    if low_source < stage2_low_v
+      let stage2_low_v = low_source
+    end
+  end
+  let k = k + 1
+end
+if low_missing > 0
+  echo "Error: stage 2's gates or source cannot be read in $&low_missing scored conversions"
+else
+  echo "stage2_low_v = $&stage2_low_v"
+end
 .endc

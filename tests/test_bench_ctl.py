@@ -152,22 +152,26 @@ def test_pixel_timing(library, tmp_path):
 
 # CHANNEL PATTERN
 
-PATTERN = ["t_done", "error_count", "scored_count", "col_before", "col_event", "col_after"]
+PATTERN = ["t_done", "error_count", "scored_count", "col_earlier", "col_before", "col_event", "col_after"]
 
 
 def test_pattern_correct_answers(library, tmp_path):
     result = run_deck("pattern_ok.sp", tmp_path, PATTERN)
     assert result["error_count"] == pytest.approx(0, abs=0.01)
     assert result["scored_count"] == pytest.approx(100, abs=0.01)
-    assert result["col_before"] == pytest.approx(300, abs=0.01)
+    # The event takes the 300 uV slot of conversion 55, so 700 uV steps come either side of it.
+    assert result["col_earlier"] == pytest.approx(300, abs=0.01)
+    assert result["col_before"] == pytest.approx(700, abs=0.01)
     assert result["col_event"] == pytest.approx(20000, abs=0.01)
-    assert result["col_after"] == pytest.approx(300, abs=0.01)
+    assert result["col_after"] == pytest.approx(700, abs=0.01)
     assert result["t_done"] == pytest.approx(T_START + 105 * T_CONV, abs=5e-9)
 
 
 def test_pattern_wrong_on_low_steps(library, tmp_path):
+    # 49 of the 50 odd scored conversions hold 300 uV, and the event holds the 50th.
     result = run_deck("pattern_wrong.sp", tmp_path, PATTERN)
-    assert result["error_count"] == pytest.approx(50, abs=0.01)
+    assert result["error_count"] == pytest.approx(49, abs=0.01)
+    assert result["col_event"] == pytest.approx(20000, abs=0.01)
     assert result["scored_count"] == pytest.approx(100, abs=0.01)
 
 
