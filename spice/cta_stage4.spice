@@ -1,8 +1,8 @@
 .subckt cta_stage4 gp gn op on eq_n pup_n dio_n prc_n srp_n flw_p kick drn_n vdd vss
 
 * TRANSFER PAIR
-xm1 dp gp s vss sg13_lv_nmos w=0.2u l=0.15u $ short L has the higher threshold here, so the reset ends above 5 UT of Vgs at ff
-xm2 dn gn s vss sg13_lv_nmos w=0.2u l=0.15u
+xm1 dp gp s vss sg13_lv_nmos w=0.3u l=0.5u
+xm2 dn gn s vss sg13_lv_nmos w=0.3u l=0.5u
 
 * SHARED SOURCE
 xci s vss cap_cmim w=5.8u l=5.8u $ 0.05 pF
