@@ -283,8 +283,9 @@ column says what the built design does.
      - With the source floating the settle forgets a column move more slowly, so a 20-electron
        event can leave 40 to 240 uV on the next threshold.
      - risk to decisions after an event
-     - Not measured apart. The stage-1 memory that both fires share cancels with the static terms.
-     - channel bench's event conversion at tt, ss and ff
+     - Not measured apart at first. The stage-1 memory that both fires share was meant to cancel
+       with the static terms, and it did not, because the fires' gains differed (finding 35).
+     - channel bench's event_shift_uv at tt, ss and ff
    * - 34
      - If drx1 takes kick1's bit with its INVERTED and PHASE_OFF entries left, the crossed switches
        are closed in every cycle but fire 1. The plan placed the pixel transfer at cycle 11,
@@ -292,3 +293,158 @@ column says what the built design does.
      - minor
      - Bit 19 is cleared in both masks. The row logic transfers in cycle 12 (README, sync port).
      - channel and powerdown benches
+
+Review of the double-fire build
+-------------------------------
+
+The double-fire build was reviewed by running CI on a clean clone, the offset bench at ff with its
+20 locked samples, the ripple bench at ss with its 10, copies of the channel deck with other step
+trains, and waveform runs of the channel deck read conversion by conversion. The worst ff offset
+sample was then split by switching the kit's mismatch off one device group at a time. The fix
+column says what the repaired design does; its review follows in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - After a 20-electron event the stage-1 gates hold 1.55 mV (tt) and 1.80 mV (ff), fire 2
+       converts it 7 to 11 % more strongly than fire 1, and the next threshold moves by about
+       140 uV at tt and 240 uV at ff. A train in which every event is followed by a 0.7 mV step
+       reads each of those steps as 0 at ff. The pair had no cascode.
+     - blocks decisions at ff after an event; adds to offset
+     - NMOS cascodes (1u/0.13u) between the pair and both drain switches, with the diode switches
+       on the pair's own drains, biased by cascode_bias (vcas 0.79, 0.94 and 0.61 V at tt, ss and
+       ff). The fires' gains agree within 0.5 % at ss and ff and within 1.0 to 1.2 % at tt (doc/failures.rst).
+       The channel bench follows its event with a 0.7 mV step and prints event_shift_uv.
+     - channel bench at tt, ss and ff; fire gains recorded in doc/failures.rst
+   * - 36
+     - At ff with 1.32 V the two fires take the stage-2 gates to between -34 and -66 mV and the
+       stage-2 source to -89 mV, and stage 2 fires from a Vgs near zero.
+     - stage-2 headroom at ff; part of stage 2's offset
+     - The stage-2 pair is 2u/3u and its source park 0.15u/5u, so its gates reset higher. The kick
+       of stage 1 still follows the pull-up lift of its gates from vdd (reasons in the README). The
+       channel bench prints stage2_low_v, the lowest stage-2 gate or source level in stage 2's
+       window.
+     - channel bench stage2_low_v at tt, ss and ff
+   * - 37
+     - Offset at ff, sigma 223 uV: stage 2 itself 177 uV, stage 1 with the column 146, stages 3, 4
+       and the latch 79. Causes: (a) the stage-2 pair ends its reset at 55 mV of Vgs in
+       weak-inversion triode and stores 80 % of its threshold difference; (b) the fires' unequal
+       gains; (c) the loads' mismatch times the fires' common-mode drop; (d) leakage of the off
+       precharge and drain PMOS into the floating outputs at 85 C.
+     - blocks offset
+     - (a) Stage 2 ends its reset at 5.7 UT of Vgs at ff, stages 3 and 4 near 3.5 and 2.9 UT
+       (finding 48); (b) the cascodes; (c) not
+       removed, its bound is worked in doc/failures.rst; (d) the precharge PMOS is 2u/0.5u. The
+       drain switches stay at minimum L, because longer ones mismatched the fires more.
+     - offset bench by make mc (fifth attempt, doc/failures.rst)
+   * - 38
+     - The same CI took 18 minutes and 80 CPU-minutes on one host and 36 minutes and 142
+       CPU-minutes on another.
+     - CI budget
+     - The budget is judged on the developer's own CI run.
+     - doc/runtime.rst
+   * - 39
+     - Ripple at ss, all 10 samples: worst 92.6 uV by the latch-input readout, which has not been
+       checked against the full search on the double-fire design.
+     - ripple margin unproven
+     - Not done in this change; the ripple row stays open.
+     - not yet: ripple bench and ripple search by make mc
+
+Review of the cascode change
+----------------------------
+
+The repair of findings 35 to 37 added cascodes and a bias block, so one reviewer worked the
+changed plan through by hand before it was built, from the specification and the plan, at ss,
+at ff with 1.08 V and at ff. Device figures came from operating points and sweeps of single
+transistors of the kit; no channel, cascade or stage was simulated in the review. The plan as
+reviewed had 2u/0.25u to 4u/0.5u cascodes, a 4u/0.5u stage-1 pair and stages 3 and 4 at
+0.4u/1.2u and 0.3u/2.5u. The fix column says what the built design does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - In power-down vcas is held at vdd over cascode channels near vss. A 4u/0.5u NMOS draws
+       6 to 9.6 nA through its gate at 1.32 V and 85 C, so the power-down current at ff would
+       be 28 to 35 nA, and 18.9 to 20.6 nA with 2u/0.25u cascodes.
+     - blocks powerdown
+     - Also seen in simulation: 21.4 nA at ff with 2u/0.25u. The cascodes are 1u/0.13u, and the
+       bench reads 17.5 nA at ff. vcas is still held at vdd in power-down, so that it settles from
+       above after the release.
+     - powerdown bench at ff and at the ff_wcs crossing
+   * - 41
+     - With the drain held near 0.4 to 0.6 V the 4u/0.5u pair loses the current that its drain
+       voltage lent it, each fire moves 9 to 11 % less charge, and the noise at ff rises to about
+       105 uVrms by hand. Restoring the charge brings active power back to about 3 uW.
+     - blocks noise as planned
+     - Also seen in simulation, first at ss (101.5 uVrms). The pair is 8u/0.5u. Noise and active
+       power are measured in CI (README).
+     - noise bench at tt, ss and ff; channel bench power_uw at tt
+   * - 42
+     - The remaining mismatch of the fires comes mainly from the cascode's own output conductance,
+       0.9 to 1.3 % at ff, and leaves 33 to 54 uV after an event at ff. A longer cascode (4u/1u,
+       4u/2u) would give 1.7 and 1.4 %.
+     - risk (memory, offset)
+     - Not taken: longer cascodes leak through their gates in power-down (finding 40), and in
+       simulation the smallest cascode matched best at ff (0.03 %, against 1.1 % for 2u/0.25u with
+       the same bias). The match is 1.0 to 1.2 % at tt and 0.5 % at ss (doc/failures.rst).
+     - channel bench event_shift_uv; fire gains in doc/failures.rst
+   * - 43
+     - Each 4u/0.5u cascode puts 11 to 14 fC of gate charge on vcas at every fire, a step of 120
+       to 140 mV on 0.18 pF that recovers in 1.5 to 1.9 us, so fire 1 and fire 2 see vcas about
+       9 mV apart.
+     - risk (fire matching)
+     - The 1u/0.13u cascodes put about a quarter of 2u/0.25u's 3 to 4 fC on vcas. The fire gains
+       in doc/failures.rst were measured with the real vcas.
+     - fire gains in doc/failures.rst
+   * - 44
+     - The 0.15u/5u park of the stage-2 source is not in weak inversion and too weak to settle in
+       the 11 reset cycles, so the source level keeps 35 to 52 % of its starting error from one
+       conversion to the next, and 2.6 % of the pair's threshold difference stays unstored at ss.
+     - risk (stage-2 offset)
+     - Kept. The stage-2 resets ended at 12.3, 9.4 and 5.7 UT at ss, tt and ff in a scratch run of
+       the channel, and the shift after an event (which stage 2's carry would show) is printed.
+     - channel bench event_shift_uv; offset bench by make mc
+   * - 45
+     - At ff with 1.32 V the stage-2 source follows the follower load and is kicked to about
+       -14 to -43 mV, below vss.
+     - minor
+     - The channel bench prints stage2_low_v at every corner (README).
+     - channel bench stage2_low_v
+   * - 46
+     - The stronger stage 2 doubles its charge at ff, and its common-mode step at the stage-3
+       gates grows to 0.35 to 0.42 V, so stage 3 fires from gates at 0.07 to 0.14 V with its
+       source kicked to -0.11 to -0.13 V at ff.
+     - risk (decisions, offset at ff)
+     - Not changed. A scratch run of the channel at ff put the stage-3 gates as low as 0.01 V and
+       its source at -0.23 V in its window; every bit is right at ff and stage 3's gain is printed.
+     - channel bench bit_errors and gains at ff and the crossings
+   * - 47
+     - The 2u/3u pair fires in moderate inversion, where the noise bench's partition term
+       2nUT sqrt(q/Q) reads low: by hand the stage-2 partition noise is 1.22 to 1.31 times the
+       bench's figure.
+     - risk (noise row read low)
+     - Not changed in the bench. Scaling the stage-2 partition term by 1.31 by hand moves the noise
+       of the 2u/0.25u-cascode run from 93.2 to 97.4 uVrms at ss and from 87.8 to 91.3 at ff.
+     - not yet: noise bench with the partition terms from the measured gains
+   * - 48
+     - A longer NMOS has a lower threshold in this kit, so 0.4u/1.2u and 0.3u/2.5u end the
+       stage-3 and stage-4 resets at 3.6 and 2.8 UT at ff, no better than before.
+     - minor
+     - Also seen in simulation. Short pairs (0.3u/0.2u and 0.2u/0.15u) ended at 5.6 and 6.1 UT
+       at ff but raised the offset sigma at ss to 274 uV, mostly from stage 3, so stages 3 and 4
+       keep their earlier sizes (doc/failures.rst).
+     - offset bench by make mc, split by stage

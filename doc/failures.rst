@@ -96,7 +96,8 @@ part of a move made while it settles.
 Fix: the stage-1 gates stay equalised to cycle 23 and the diode settles from cycle 24. In the same
 scratch run the stored difference fell to 0.99 mV and 27 uV, and the channel bench read every bit
 right at tt, ss and ff. The memory budget of 10 uV is still not met one conversion after an
-event, which the bench's pattern (a 300 uV step after the event) does not expose.
+event. The bench then followed its event with a 300 uV step, which the memory pushes the safe way;
+it now follows it with a 700 uV step and prints the shift (next entries).
 
 Timestep too small at the latch and flip-flop clocks
 ----------------------------------------------------
@@ -287,6 +288,145 @@ A systematic part was checked once without mismatch (attempt 3): 2 uV. Stage 2's
 not shrink when its pair went from 4u to 10u, so it is not its pair's threshold, and its cause is
 not found yet. Stage 2 is the largest part left, ahead of stage 1's residue and the load
 mismatch times the drop of two fires (finding 29 of the design review), and the row stays open.
+
+Two fires of unequal gain
+-------------------------
+
+One conversion after a 20-electron event the stage-1 gates still hold about 1.5 mV (tt) and
+1.8 mV (ff) when stage 1 fires, and the double fire should cancel it. It did not: fire 2 converted
+the stored difference 8 % (tt) and 11 % (ff) more strongly than fire 1 (3.82 against 4.13 at tt,
+4.29 against 4.76 at ff, read from the event conversion of a 14-conversion scratch copy of the
+channel bench), and the conversion after the event was shifted by 144 uV at tt and 238 uV at ff
+(channel bench with the event followed by a 700 uV step, which read that step as 0 at ff). Fire 2
+starts from outputs 0.2 to 0.3 V lower, and the pair's drains followed the outputs, so its current
+split followed the drain voltage.
+
+Fix: an NMOS cascode between each transfer device and its two drain switches, with the diode
+switches on the transfer devices' own drains. The cascode gate is vcas from a new bias block
+(cascode_bias), two long NMOS diodes fed from a mirror of the ibias reference, which sits near the
+kit's zero-temperature-coefficient point and gives 0.79 V at tt, 0.94 V at ss and 0.61 V at ff
+(block run alone with the column sink). We measured the two fires' gains in a scratch deck of the
+whole channel whose column and reference are ideal sources: a difference is put on the column
+after the stage-1 diode opens and held through both fires, so each fire's gain is the change of
+the stage-1 output difference over the gate difference, and what is left after fire 2 is their
+difference. Final design, conversions 10 and 6 of the deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stored difference (mV)
+     - Left by fire 1 (mV)
+     - Gain of fire 1
+     - Gain of fire 2
+     - Fire 2 over fire 1
+   * - tt
+     - 1.49
+     - 5.14
+     - 3.455
+     - 3.488
+     - 1.0097
+   * - ss
+     - 1.49
+     - 3.26
+     - 2.188
+     - 2.198
+     - 1.0046
+   * - ff
+     - 1.48
+     - 5.86
+     - 3.947
+     - 3.948
+     - 1.0003
+   * - tt
+     - 2.97
+     - 10.58
+     - 3.557
+     - 3.595
+     - 1.0105
+   * - ss
+     - 2.98
+     - 6.96
+     - 2.334
+     - 2.346
+     - 1.0053
+   * - ff
+     - 2.97
+     - 11.83
+     - 3.987
+     - 3.982
+     - 0.9989
+
+The ratio is the same for both signs of the difference. In the first conversion with a difference
+(conversion 4, 1.3 us after the start, while vcas still settles from vdd) it was 1.0118 at tt,
+1.0065 at ss and 0.9973 at ff. So the two fires agree within 1 % at ss and ff and within 1.0 to
+1.2 % at tt, against 8 to 11 % before.
+
+The rest of the mismatch is not the drain voltage. The same scratch deck showed:
+
+- vcas from 0.65 to 0.85 V (ideal source) moved the ratio at ff by under 1 %, lower vcas matching
+  better.
+- Longer drain switches (0.5 um) made it worse (1.023 at ff against 1.016 at 0.13 um), and so did
+  wider ones (1.024 with 4 um), while a smaller cascode and 0.5 um switches gave 1.013. Part of it
+  is the charge that the cascode's drain node, discharged to vss by the source pulse, takes from
+  each output at the start of fire 2, which is proportional to what fire 1 left there.
+- Restoring the outputs' common mode before fire 2 with ideal current sources took the ratio from
+  1.016 to 1.011 at ff, so the common mode is about a third of it.
+- Fire 2 moves about 0.5 % less charge than fire 1 and still converts more of the difference, so it
+  runs nearer weak inversion. We did not find why.
+
+Stage-1 gain lost to the cascode at ss
+--------------------------------------
+
+The cascode holds the transfer devices' drains near 0.43 V (tt) and 0.51 V (ss) instead of about
+1 V, and each fire is cut off by its drain switches after two cycles, before it is complete. The
+drain voltage had lent the 4u/0.5u pair some current, so each fire now moved less charge at ss:
+0.31 pC instead of 0.37 and 0.35 pC, with a gain to the stage-2 gates of 1.92 instead of 2.34
+(noise bench at ss on both designs, 2u/0.25u cascodes). The noise bench then read 101.5 uVrms at
+ss, against 88.2 before (81.9 at tt and 93.2 at ff).
+
+Fix: the pair is 8u/0.5u. Each fire moves 0.33 pC at ss, the gain to the stage-2 gates is 2.27,
+and the noise bench reads 76.6, 93.2 and 87.8 uVrms at tt, ss and ff (still with 2u/0.25u
+cascodes; the final figures are in the README). A 6u/0.5u pair gave 96.0 at ss. The wider pair
+costs about 2 % more charge from vdd at tt.
+
+Power-down leakage through the cascode gates
+--------------------------------------------
+
+With 2u/0.25u cascodes the powerdown bench read 21.4 nA at ff, against 16.9 nA before. vcas waits
+at vdd in power-down, so that it settles from above at the release, and the cascodes' channels
+sit near vss, so 1.32 V lies across their gate oxide. A single 2u/0.25u NMOS draws 2.3 nA through
+its gate at ff and 85 C in that state (operating point of one device), which is about 4 nA per um2.
+With vcas tied to vss and the bias block left out, the same bench read 16.6 nA (scratch copy),
+but a vcas held at vss in power-down would have to charge from the 27 nA branch after the release,
+which takes several microseconds.
+
+Fix: the cascodes are 1u/0.13u, at a quarter of the gate area. The powerdown bench reads 17.5 nA at
+ff. The smaller cascode also matches the fires better at ff (table above).
+
+Longer L lowered the threshold, and short L raised the offset
+-------------------------------------------------------------
+
+To end the stage-3 and stage-4 diode resets above about 4.5 UT of Vgs at ff we first lowered their
+W/L by lengthening them (0.4u/1.2u and 0.3u/2.5u). They ended at 3.5 and 2.9 UT, no better than
+before, because in this kit a longer NMOS has a lower threshold: a diode at 1 nA sits at 130 mV
+of Vgs for 0.15u/0.13u and at 21 mV for 0.15u/1u at ff and 85 C (operating points of one device).
+
+Short pairs (stage 3 0.3u/0.2u, stage 4 0.2u/0.15u) did end the resets at 5.6 and 6.1 UT at ff,
+but the offset bench by make mc then read a sigma of 115 uV at tt (20 samples) and 274 uV at ss
+(samples 1 to 10, stopped there). Rerunning ss sample 3 (+418 uV) with the stage nodes saved and
+splitting it by stage (the input at which each stage's output difference crosses zero, fitted
+over the search conversions within 300 uV of the threshold) gave stage 1 with the column -2 uV,
+stage 2 +75 uV, stage 3 +308 uV and stage 4 with the latch +37 uV. A 0.3u/0.2u pair has a
+threshold sigma of about 16 mV and the kit's absolute W and L mismatch gives it a few percent of
+current-factor mismatch, which the reset does not store, because stage 3 fires at another current
+density than it settles at.
+
+Fix: stages 3 and 4 keep their earlier sizes (0.5u/0.5u and 0.3u/0.5u), whose resets end near
+3.5 and 2.9 UT at ff and store all but a few percent of a threshold difference that is three times
+smaller. Stage 2 is 2u/3u with a weaker source park (0.15u/5u), which ends its reset at 5.7 UT at
+ff and keeps its gates above 0.35 V and its source above 0.04 V through its window there (scratch
+copy of the channel bench, 14 conversions, final design).
 
 Wake-up at the fast crossings with the sink hold
 ------------------------------------------------

@@ -12,7 +12,11 @@ stores its own threshold on its input capacitors every conversion. Stage 1 then 
 outputs that are precharged once: first through crossed drain switches before the pixel
 transfer, then through straight ones after it, so its outputs keep the difference of the two
 fires and whatever stage 1 adds by itself (the rest of its stored threshold, its memory of the
-last conversion, the kT/C of its gate reset) cancels. A cascoded NMOS sink biases the pixel
+last conversion, the kT/C of its gate reset) cancels. Both fires must convert that stored
+difference alike, so each stage-1 transfer device has an NMOS cascode, whose gate (vcas) comes
+from two long NMOS diodes fed from a mirror of ibias. The drains then sit at the same voltage in
+both fires whatever fire 1 left on the outputs. Stage 2 ends its diode reset above 5 UT of Vgs at
+every corner, so it stores its whole threshold difference. A cascoded NMOS sink biases the pixel
 source follower. Its output gates are held from the stage-1 diode opening until that diode closes
 again, so the noise of its reference side drops out of the two fires. A SystemVerilog sequencer
 makes the phases from the row clock.
@@ -35,7 +39,7 @@ makes the phases from the row clock.
 | vdd, vss | supply | 1.2 V, shared by the analog blocks, the phase drivers and the sequencer |
 | col | inout | column line, 0.3 to 1.0 V; the sink pulls 2 uA from it |
 | ref | in | reference column; it must have the source impedance of col (a dark column with its own 2 uA sink) |
-| ibias | in | 1 uA into the sink's diode; disconnected in power-down, so a bias source left on carries no current |
+| ibias | in | 1 uA into the sink's diode, which also sets the cascode bias (about 40 nA from vdd at tt); disconnected in power-down, so a bias source left on carries no current |
 | clk | in | row clock, 32 cycles a conversion (24.576 MHz at 768 kS/s) |
 | rst_n | in | sequencer reset, asynchronous assert, synchronous release |
 | pd | in | power-down, active high, takes effect without a clock edge |
@@ -103,7 +107,11 @@ between a 0.7 and a 0.3 mV conversion (stage 4 is compressed at that input):
 
 Stage 1's gain follows its kick, which is the level that its floating source reaches in the
 diode settle, and so the pull-up lift of its gates from vdd. It is lowest at ss and highest at
-ff, where the two fires leave stage 2's gates so low that stage 2 fires weakly.
+ff. We kept that kick. Each fire moves about a third more charge at ff than at tt (0.76 against
+0.57 pC in the noise bench), which the noise row at 85 C needs, and the power row allows no more
+charge at tt, so a kick held constant over supply and corner would miss one of the two. Stage 2 instead resets its gates high enough to take
+both fires' drop at ff, and the channel bench prints the lowest stage-2 gate or source level in
+stage 2's window (stage2_low_v).
 
 Open items, with their reasons, are listed in `signoff/pending`, and the design failures met so
 far in `doc/failures.rst`.
