@@ -309,7 +309,7 @@ kit's zero-temperature-coefficient point and gives 0.79 V at tt, 0.94 V at ss an
 whole channel whose column and reference are ideal sources: a difference is put on the column
 after the stage-1 diode opens and held through both fires, so each fire's gain is the change of
 the stage-1 output difference over the gate difference, and what is left after fire 2 is their
-difference. Final design, conversions 10 and 6 of the deck:
+difference. Final stage 1 and stage 2, conversions 10 and 6 of the deck:
 
 .. list-table::
    :header-rows: 1
