@@ -14,8 +14,8 @@ xm6 vcas pgate vdd vdd sg13_lv_pmos w=0.6u l=2u
 
 * DIODE STACK
 * Two long diodes near strong inversion, where the NMOS Vgs moves little over corners.
-xm7 vcas vcas stack_mid vss sg13_lv_nmos w=0.15u l=40u
-xm8 stack_mid stack_mid stack_foot1 vss sg13_lv_nmos w=0.15u l=40u
+xm7 vcas vcas stack_mid vss sg13_lv_nmos w=0.15u l=80u
+xm8 stack_mid stack_mid stack_foot1 vss sg13_lv_nmos w=0.15u l=80u
 xm9 stack_foot1 en stack_foot2 vss sg13_lv_nmos w=0.3u l=0.13u
 xm10 stack_foot2 en stack_foot3 vss sg13_lv_nmos w=0.3u l=0.13u
 xm11 stack_foot3 en vss vss sg13_lv_nmos w=0.3u l=0.13u

@@ -7,7 +7,7 @@ xm2 dn gn s vss sg13_lv_nmos w=2u l=3u
 * SHARED SOURCE
 xci s vss cap_cmim w=14.1u l=14.1u $ 0.3 pF
 xck s kick cap_cmim w=5.2u l=5.2u $ kick of about 4 nUT
-xmsrp s srp_n vss vdd sg13_lv_pmos w=0.15u l=5u $ weak park, so the gates reset high enough to take both stage-1 fires at ff
+xmsrp s srp_n vss vdd sg13_lv_pmos w=0.3u l=0.5u $ parks the source near a PMOS threshold while the gates are reset
 xmflw s flw_p vss vss sg13_lv_nmos w=0.15u l=10u $ follower load, so the source tracks the common-mode step from the stage before
 
 * GATE PRE-RESET
