@@ -319,18 +319,20 @@ column says what the repaired design does; its review follows in the next table.
        reads each of those steps as 0 at ff. The pair had no cascode.
      - blocks decisions at ff after an event; adds to offset
      - NMOS cascodes (1u/0.13u) between the pair and both drain switches, with the diode switches
-       on the pair's own drains, biased by cascode_bias (vcas 0.79, 0.94 and 0.61 V at tt, ss and
-       ff). The fires' gains agree within 0.5 % at ss and ff and within 1.0 to 1.2 % at tt (doc/failures.rst).
+       on the pair's own drains, biased by cascode_bias (vcas 0.96, 1.03 and 0.80 V at tt, ss and
+       ff). The fires' gains agree within 0.5 % at ss, 1.2 % at tt and 1.9 % at ff, against 8 to
+       11 % before (doc/failures.rst).
        The channel bench follows its event with a 0.7 mV step and prints event_shift_uv.
      - channel bench at tt, ss and ff; fire gains recorded in doc/failures.rst
    * - 36
      - At ff with 1.32 V the two fires take the stage-2 gates to between -34 and -66 mV and the
        stage-2 source to -89 mV, and stage 2 fires from a Vgs near zero.
      - stage-2 headroom at ff; part of stage 2's offset
-     - The stage-2 pair is 2u/3u and its source park 0.15u/5u, so its gates reset higher. The kick
-       of stage 1 still follows the pull-up lift of its gates from vdd (reasons in the README). The
-       channel bench prints stage2_low_v, the lowest stage-2 gate or source level in stage 2's
-       window.
+     - The stage-2 pair is 2u/3u, so its gates reset higher at ff and stay at 76 mV or more. Its
+       source is still kicked to about -93 mV at ff: a weaker park that held it up cost stage 2's
+       offset at ss (finding 44). The kick of stage 1 still follows the pull-up lift of its gates
+       from vdd (reasons in the README). The channel bench prints stage2_low_v, the lowest stage-2
+       gate or source level in stage 2's window, and its miss at ff is in signoff/pending.
      - channel bench stage2_low_v at tt, ss and ff
    * - 37
      - Offset at ff, sigma 223 uV: stage 2 itself 177 uV, stage 1 with the column 146, stages 3, 4
@@ -382,7 +384,7 @@ reviewed had 2u/0.25u to 4u/0.5u cascodes, a 4u/0.5u stage-1 pair and stages 3 a
        be 28 to 35 nA, and 18.9 to 20.6 nA with 2u/0.25u cascodes.
      - blocks powerdown
      - Also seen in simulation: 21.4 nA at ff with 2u/0.25u. The cascodes are 1u/0.13u, and the
-       bench reads 17.5 nA at ff. vcas is still held at vdd in power-down, so that it settles from
+       bench reads 16.6 nA at ff. vcas is still held at vdd in power-down, so that it settles from
        above after the release.
      - powerdown bench at ff and at the ff_wcs crossing
    * - 41
@@ -398,9 +400,9 @@ reviewed had 2u/0.25u to 4u/0.5u cascodes, a 4u/0.5u stage-1 pair and stages 3 a
        0.9 to 1.3 % at ff, and leaves 33 to 54 uV after an event at ff. A longer cascode (4u/1u,
        4u/2u) would give 1.7 and 1.4 %.
      - risk (memory, offset)
-     - Not taken: longer cascodes leak through their gates in power-down (finding 40), and in
-       simulation the smallest cascode matched best at ff (0.03 %, against 1.1 % for 2u/0.25u with
-       the same bias). The match is 1.0 to 1.2 % at tt and 0.5 % at ss (doc/failures.rst).
+     - Not taken: longer cascodes leak through their gates in power-down (finding 40), and a
+       1u/0.25u cascode matched the fires only 0.1 % better than 1u/0.13u. The match is 1.2 % at
+       tt, 0.5 % at ss and 1.9 % at ff (doc/failures.rst).
      - channel bench event_shift_uv; fire gains in doc/failures.rst
    * - 43
      - Each 4u/0.5u cascode puts 11 to 14 fC of gate charge on vcas at every fire, a step of 120
@@ -415,14 +417,15 @@ reviewed had 2u/0.25u to 4u/0.5u cascodes, a 4u/0.5u stage-1 pair and stages 3 a
        the 11 reset cycles, so the source level keeps 35 to 52 % of its starting error from one
        conversion to the next, and 2.6 % of the pair's threshold difference stays unstored at ss.
      - risk (stage-2 offset)
-     - Kept. The stage-2 resets ended at 12.3, 9.4 and 5.7 UT at ss, tt and ff in a scratch run of
-       the channel, and the shift after an event (which stage 2's carry would show) is printed.
-     - channel bench event_shift_uv; offset bench by make mc
+     - Also seen in simulation: with the 0.15u/5u park stage 2 added -392 and +323 uV to two ss
+       offset samples. The stage-2 source keeps its earlier 0.3u/0.5u park (doc/failures.rst).
+     - offset bench by make mc, split by stage
    * - 45
      - At ff with 1.32 V the stage-2 source follows the follower load and is kicked to about
        -14 to -43 mV, below vss.
      - minor
-     - The channel bench prints stage2_low_v at every corner (README).
+     - Not mended, for the reason under finding 44. The channel bench prints stage2_low_v at
+       every corner (README), and the miss at ff is in signoff/pending.
      - channel bench stage2_low_v
    * - 46
      - The stronger stage 2 doubles its charge at ff, and its common-mode step at the stage-3

@@ -303,13 +303,13 @@ split followed the drain voltage.
 
 Fix: an NMOS cascode between each transfer device and its two drain switches, with the diode
 switches on the transfer devices' own drains. The cascode gate is vcas from a new bias block
-(cascode_bias), two long NMOS diodes fed from a mirror of the ibias reference, which sits near the
-kit's zero-temperature-coefficient point and gives 0.79 V at tt, 0.94 V at ss and 0.61 V at ff
+(cascode_bias), two long NMOS diodes fed from a mirror of the ibias reference, which sit near the
+kit's zero-temperature-coefficient point and give 0.96 V at tt, 1.03 V at ss and 0.80 V at ff
 (block run alone with the column sink). We measured the two fires' gains in a scratch deck of the
 whole channel whose column and reference are ideal sources: a difference is put on the column
 after the stage-1 diode opens and held through both fires, so each fire's gain is the change of
 the stage-1 output difference over the gate difference, and what is left after fire 2 is their
-difference. Final stage 1 and stage 2, conversions 10 and 6 of the deck:
+difference. Final design, conversions 10 and 6 of the deck:
 
 .. list-table::
    :header-rows: 1
@@ -322,45 +322,47 @@ difference. Final stage 1 and stage 2, conversions 10 and 6 of the deck:
      - Fire 2 over fire 1
    * - tt
      - 1.49
-     - 5.14
-     - 3.455
-     - 3.488
-     - 1.0097
+     - 5.48
+     - 3.684
+     - 3.728
+     - 1.0121
    * - ss
      - 1.49
-     - 3.26
-     - 2.188
-     - 2.198
-     - 1.0046
+     - 3.44
+     - 2.304
+     - 2.315
+     - 1.0048
    * - ff
      - 1.48
-     - 5.86
-     - 3.947
-     - 3.948
-     - 1.0003
+     - 6.54
+     - 4.405
+     - 4.484
+     - 1.0179
    * - tt
      - 2.97
-     - 10.58
-     - 3.557
-     - 3.595
-     - 1.0105
+     - 11.27
+     - 3.788
+     - 3.835
+     - 1.0125
    * - ss
      - 2.98
-     - 6.96
-     - 2.334
-     - 2.346
-     - 1.0053
+     - 7.31
+     - 2.452
+     - 2.467
+     - 1.0059
    * - ff
      - 2.97
-     - 11.83
-     - 3.987
-     - 3.982
-     - 0.9989
+     - 13.29
+     - 4.480
+     - 4.564
+     - 1.0187
 
-The ratio is the same for both signs of the difference. In the first conversion with a difference
-(conversion 4, 1.3 us after the start, while vcas still settles from vdd) it was 1.0118 at tt,
-1.0065 at ss and 0.9973 at ff. So the two fires agree within 1 % at ss and ff and within 1.0 to
-1.2 % at tt, against 8 to 11 % before.
+The ratio is the same for both signs of the difference, and within 0.2 % of these in the first
+conversion with a difference (conversion 4, 1.3 us after the start, while vcas still settles from
+vdd). So the two fires agree within 1 % at ss, and within 1.2 % at tt and 1.9 % at ff, against 8 to
+11 % before. With vcas 0.2 V lower (first version of the bias) they agreed within 1.0 % at tt and
+0.1 % at ff, but the transfer devices then fired in triode at ff (below), and a 1u/0.25u cascode
+gave 1.1 % at tt and 1.7 % at ff.
 
 The rest of the mismatch is not the drain voltage. The same scratch deck showed:
 
@@ -402,7 +404,43 @@ but a vcas held at vss in power-down would have to charge from the 27 nA branch 
 which takes several microseconds.
 
 Fix: the cascodes are 1u/0.13u, at a quarter of the gate area. The powerdown bench reads 17.5 nA at
-ff. The smaller cascode also matches the fires better at ff (table above).
+ff, and 16.6 nA with the final design.
+
+Transfer pair in triode at ff
+-----------------------------
+
+The first make mc run of the repaired design (1u/0.13u cascodes, vcas from two 0.15u/40u diodes,
+the stage-2 source on a 0.15u/5u park, stages 3 and 4 at their earlier sizes) read |mean| plus
+three sigma of 310 uV at tt, 610 at ss and 1545 at ff (sigma 96, 203 and 504 uV). Splitting ff
+samples 1 (-1170 uV) and 10 (+806 uV) put -1086 and +865 uV in stage 1 with the column. vcas was
+0.60 V at ff, and the short cascode's threshold left the transfer devices' drains near 0.24 V,
+while their shared source ends each fire near 0.13 to 0.2 V, so the pair fired in triode. There
+its current follows its drain voltage, which the cascodes' own threshold mismatch (about 11 mV
+sigma for 1u/0.13u) sets apart, and the two fires do not cancel that term. With only the stack
+lengthened in those two samples' decks, 0.15u/60u (vcas 0.71 V at ff) gave -314 and +242 uV and
+0.15u/80u (0.80 V) gave -258 and +202 uV.
+
+Fix: the stack diodes are 0.15u/80u, which gives vcas 0.96 V at tt, 1.03 V at ss (where the PMOS
+mirror runs out of headroom) and 0.80 V at ff, and the drains sit at 0.42 V at ff in fire 1.
+
+The weak stage-2 park at ss
+---------------------------
+
+The same run's ss sigma came from stage 2: the split of ss samples 9 (-366 uV) and 2 (+250 uV) put
+-392 and +323 uV in stage 2 itself. The 0.15u/5u park, chosen to hold the stage-2 source high at
+ff, ends the stage-2 reset at a low current. The two gates start each reset equalised, and their
+difference settles towards the pair's threshold difference with the time constant of the gate
+capacitance over the pair's transconductance at that current, which is too long for the reset's
+11 cycles at ss. Reruns of ss sample 9 with the 80u stack read -342 uV with the 0.15u/5u park and
+-166 uV with the earlier 0.3u/0.5u park (0.15u/1u with the 60u stack: -222 uV), and ss sample 20
+read -250 uV with the earlier park against -398 uV in the first run. A weaker follower load
+(0.15u/30u) with the earlier park kept the stage-2 source at +44 mV at ff, but stage 2 then
+hardly fired there: its output step for the same input fell from 3.7 to 0.7 mV.
+
+Fix: the stage-2 source keeps its earlier park (0.3u/0.5u). At ff its gates stay at 76 mV or more
+through stage 2's window, and its source is kicked to about -93 mV, as in the double-fire build
+(scratch copy of the channel bench, 14 conversions). The source below vss at ff is not mended and
+is listed in signoff/pending.
 
 Longer L lowered the threshold, and short L raised the offset
 -------------------------------------------------------------
@@ -424,9 +462,8 @@ density than it settles at.
 
 Fix: stages 3 and 4 keep their earlier sizes (0.5u/0.5u and 0.3u/0.5u), whose resets end near
 3.5 and 2.9 UT at ff and store all but a few percent of a threshold difference that is three times
-smaller. Stage 2 is 2u/3u with a weaker source park (0.15u/5u), which ends its reset at 5.7 UT at
-ff and keeps its gates above 0.35 V and its source above 0.04 V through its window there (scratch
-copy of the channel bench, 14 conversions, final design).
+smaller. Stage 2 is 2u/3u, which ends its reset at 5.0 UT at ff on its earlier park (scratch copy
+of the channel bench, 14 conversions, final design).
 
 Wake-up at the fast crossings with the sink hold
 ------------------------------------------------

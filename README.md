@@ -109,9 +109,10 @@ Stage 1's gain follows its kick, which is the level that its floating source rea
 diode settle, and so the pull-up lift of its gates from vdd. It is lowest at ss and highest at
 ff. We kept that kick. Each fire moves about a third more charge at ff than at tt (0.76 against
 0.57 pC in the noise bench), which the noise row at 85 C needs, and the power row allows no more
-charge at tt, so a kick held constant over supply and corner would miss one of the two. Stage 2 instead resets its gates high enough to take
-both fires' drop at ff, and the channel bench prints the lowest stage-2 gate or source level in
-stage 2's window (stage2_low_v).
+charge at tt, so a kick held constant over supply and corner would miss one of the two. Stage 2
+instead resets its gates high enough that they stay above vss through both fires' drop at ff. Its
+source is still kicked below vss there, and the channel bench prints the lowest stage-2 gate or
+source level in stage 2's window (stage2_low_v).
 
 Open items, with their reasons, are listed in `signoff/pending`, and the design failures met so
 far in `doc/failures.rst`.
