@@ -465,6 +465,94 @@ Fix: stages 3 and 4 keep their earlier sizes (0.5u/0.5u and 0.3u/0.5u), whose re
 smaller. Stage 2 is 2u/3u, which ends its reset at 5.0 UT at ff on its earlier park (scratch copy
 of the channel bench, 14 conversions, final design).
 
+Offset with matched fires (fifth attempt)
+-----------------------------------------
+
+The repaired design (cascoded stage 1 on vcas from cascode_bias, stage-1 pair 8u/0.5u, stage 2
+2u/3u on its earlier park, stages 3 and 4 at their earlier sizes) was run by `signoff sim -j 5
+bench/mc.toml offset --corner tt,ss,ff` with the 20 locked samples a corner (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean (uV)
+     - Sigma (uV)
+     - Mean plus three sigma (uV)
+     - Lowest and highest sample (uV)
+     - Before (double fire, no cascode)
+   * - tt
+     - -22
+     - 88
+     - 286
+     - -202, +106
+     - 437
+   * - ss
+     - -21
+     - 116
+     - 369
+     - -250, +154
+     - 456
+   * - ff
+     - -40
+     - 161
+     - 524
+     - -378, +174
+     - 684
+
+Together with the first run of this repair (the triode pair at ff and the weak stage-2 park,
+above), this is the fifth recorded attempt. The row is still missed.
+
+We ran the 20 ff decks again with the stage nodes saved and split each sample by stage: the input
+at which each stage's output difference (stage 1 at the end of cycle 18, stage 2 of cycle 21,
+stage 3 of cycle 24) crosses zero, fitted over the search conversions within 300 uV of the
+sample's threshold, and the rest of the threshold for stage 4 and the latch. Sigma over the 20
+samples, referred to the input:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part (ff)
+     - Sigma (uV)
+     - Before (review of the double fire)
+   * - stage 1 with the column
+     - 116
+     - 146
+   * - stage 2 itself
+     - 63
+     - 177
+   * - stage 3
+     - 78
+     - 79 (stages 3, 4 and latch)
+   * - stage 4 with the latch
+     - 51
+     -
+   * - total
+     - 161
+     - 223
+
+Stage 2, reset out of triode, fell from 177 to 63 uV. Stage 1 fell less, and stages 3 and 4
+are now as large as stage 2. What bounds the double fire:
+
+- The load capacitors. Each 1.5 pF load (1005 um2 of cmim) has a mismatch of 0.032 % sigma, 0.045 %
+  between the two, and both fires take the outputs' common mode down by 0.37 V at tt, 0.20 V at ss
+  and 0.55 V at ff (scratch channel runs). That leaves 165, 87 and 245 uV sigma on the stage-1
+  outputs, or about 49, 36 and 63 uV at the input with stage-1 gains of 3.4, 2.4 and 3.9. At ff
+  this term alone is 189 uV at three sigma, over the row. It falls only with the square root of
+  the load area, while the charge of a fire, and so the power, grows with the load for the same
+  gain, so the double fire cannot meet 150 uV at ff within 3 uW with these loads. This is a hand
+  estimate from the kit's capacitor mismatch, not a split run.
+- Stage 1 with the column holds about 95 uV more than the load term (116 uV in all). The fires
+  still differ by 1.8 % at ff, which leaves 1.8 % of stage 1's own static term (its threshold
+  difference of about 2.8 mV sigma at its gates), about 50 uV.
+- Stages 3 and 4 with the latch give 93 uV together. Stage 3 stores its threshold difference on a
+  reset that ends near 3.5 UT of Vgs at ff, which leaves a few percent of about 11 mV sigma, and
+  fires at another current density than it settles at. Shorter stage-3 and stage-4 pairs, which
+  end their resets above 5 UT, raised the offset (entry above).
+
+A sixth attempt would start from the load term and stages 3 and 4, after the rest of the
+specification stands.
+
 Wake-up at the fast crossings with the sink hold
 ------------------------------------------------
 
