@@ -440,8 +440,8 @@ reviewed had 2u/0.25u to 4u/0.5u cascodes, a 4u/0.5u stage-1 pair and stages 3 a
        2nUT sqrt(q/Q) reads low: by hand the stage-2 partition noise is 1.22 to 1.31 times the
        bench's figure.
      - risk (noise row read low)
-     - Not changed in the bench. Scaling the stage-2 partition term by 1.31 by hand moves the noise
-       of the 2u/0.25u-cascode run from 93.2 to 97.4 uVrms at ss and from 87.8 to 91.3 at ff.
+     - Not changed in the bench. Scaling the stage-2 partition term of the last CI run by 1.31 by
+       hand moves the noise from 93.8 to 98.3 uVrms at ss and from 93.0 to 99.3 at ff.
      - not yet: noise bench with the partition terms from the measured gains
    * - 48
      - A longer NMOS has a lower threshold in this kit, so 0.4u/1.2u and 0.3u/2.5u end the

@@ -537,7 +537,7 @@ are now as large as stage 2. What bounds the double fire:
 - The load capacitors. Each 1.5 pF load (1005 um2 of cmim) has a mismatch of 0.032 % sigma, 0.045 %
   between the two, and both fires take the outputs' common mode down by 0.37 V at tt, 0.20 V at ss
   and 0.55 V at ff (scratch channel runs). That leaves 165, 87 and 245 uV sigma on the stage-1
-  outputs, or about 49, 36 and 63 uV at the input with stage-1 gains of 3.4, 2.4 and 3.9. At ff
+  outputs, or about 48, 38 and 63 uV at the input with stage-1 gains of 3.4, 2.3 and 3.9. At ff
   this term alone is 189 uV at three sigma, over the row. It falls only with the square root of
   the load area, while the charge of a fire, and so the power, grows with the load for the same
   gain, so the double fire cannot meet 150 uV at ff within 3 uW with these loads. This is a hand

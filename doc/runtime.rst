@@ -12,7 +12,44 @@ each on a machine with 8 cores, which is close to their CPU time.
 CI
 --
 
-The last CI run, `.ci/run` on a clean clone of the double-fire design (commit e9e192b) with an
+The last CI run, `.ci/run` on a clean clone of the cascoded design (commit 17bd7a6) with an empty
+HOME and nothing else running, took 30 minutes 7 seconds on 8 cores and 142.4 CPU-minutes (user
+and system time of the whole run, with the build and 117 pytest cases in about 4 minutes). Its
+last line was SIGNOFF OPEN, with spec 6 of 14 items and the planted fault passed. The seconds of
+each ngspice run, from the run folders:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - channel (105 conversions)
+     - 1467
+     - 1466
+     - 1484
+   * - wakeup (eight releases)
+     - 1013
+     - 1019
+     - 994
+   * - noise
+     - 135
+     - 142
+     - 135
+   * - powerdown
+     - 74
+     - 71
+     - 72
+
+That is 7 seconds over the aim of 30 minutes on 8 cores, and within the 150 CPU-minutes. The
+channel bench sets the wall time: it starts after the build and pytest and runs for about 25
+minutes.
+
+Earlier runs
+~~~~~~~~~~~~
+
+The CI run before, `.ci/run` on a clean clone of the double-fire design (commit e9e192b) with an
 empty HOME and nothing else running, took 35 minutes 47 seconds on 8 cores and 141.6 CPU-minutes
 (user and system time of the whole run, with the build and 98 pytest cases in 3.5 minutes). Its
 last line was SIGNOFF OPEN, with spec 6 of 14 items and the planted fault passed. The seconds of
@@ -142,54 +179,87 @@ they cannot join CI within its 150 CPU-minutes at this cost a conversion.
 Corner crossings
 ----------------
 
-`signoff sim -j 4 bench/crossings.toml noise powerdown --corner ff_low,ss_high,ss_bcs,ff_wcs` and
-the same for channel and wakeup run the channel outside CI at the crossings that the
-specification's ranges allow. These runs are of the double-fire design, beside other runs.
+`signoff sim -j 3 bench/crossings.toml channel wakeup noise powerdown --corner
+ff_low,ss_high,ss_bcs,ff_wcs` ran the channel outside CI at the crossings that the specification's
+ranges allow, on the cascoded design (schematic, beside the make mc run below):
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Process, supply, temperature, passives
+     - Bits wrong of 100
+     - Shift after the event (uV)
+     - stage2_low_v (V)
+     - Wake-up (us)
      - Noise of the channel (uVrms)
      - Power-down (nA)
+     - Active power (uW)
    * - ff_low
      - ff, 1.08 V, 85 C, bcs
-     - 118.1 (missed)
-     - 14.7
+     - 0
+     - 27.5
+     - -0.017
+     - 2.04
+     - 117.4 (missed)
+     - 13.9
+     - 2.18
    * - ss_high
      - ss, 1.32 V, 0 C, wcs
-     - 65.2
-     - 0.69
+     - 0
+     - 31.2
+     - 0.014
+     - 2.04
+     - 64.8
+     - 1.39
+     - 3.82
    * - ss_bcs
      - ss, 1.08 V, 0 C, bcs
-     - 84.5
-     - 0.68
+     - 0
+     - 15.4
+     - 0.128
+     - 2.04
+     - 87.8
+     - 1.42
+     - 1.87
    * - ff_wcs
      - ff, 1.32 V, 85 C, wcs
-     - 96.0
-     - 16.8
+     - 0
+     - 38.1
+     - -0.052
+     - 2.04
+     - 94.1
+     - 16.5
+     - 4.03
 
-The channel and wake-up runs at the four crossings ran at low priority beside the make mc run and
-were stopped while the last CI run was measured, and signoff ended them at their 60-minute limit,
-so the double-fire design has no crossing figures for bits, active power and wake-up yet.
+Every bit is right and every wake-up takes 2.04 us. Active power is a row at typical only, so the
+figures at 1.32 V are recorded and not held to it. Two figures miss:
 
-The noise at ff with 1.08 V misses its row: 118.1 uVrms, with the partition noise of the two
-stage-1 fires (77.5 uV) and the later stages (77.9 uV) the largest parts. Stage 1's kick is the
-level that its floating source reaches in the diode settle, so it follows the pull-up lift of its
-gates from vdd, which is smallest at low supply, and the gain from the input to stage 2's gates
-falls to 2.6 there (3.3 at tt). A pre-reset of the gates to a fixed level, finding 27 of the
-design review, would hold the kick over supply. It is not built, and the miss is listed in
-signoff/pending. Active power is a row at typical only, so the figures at 1.32 V are recorded and
-not held to it.
+- The noise at ff with 1.08 V, 117.4 uVrms, with the partition noise of the two stage-1 fires
+  (80.2 uV) and the later stages (74.0 uV) the largest parts. Stage 1's kick follows the pull-up
+  lift of its gates from vdd, which is smallest at low supply, and the gain from the input to stage
+  2's gates is 2.8 there. The miss is listed in signoff/pending (noise_ff_low).
+- The stage-2 source is kicked 17 and 52 mV below vss at the two fast crossings, as at ff (listed
+  as stage2_low_ff).
 
-Before the double fire every row held at every crossing (noise 99.0, 65.7, 77.6 and 83.2 uVrms,
-power-down 15.0, 0.80, 0.68 and 17.7 nA, wake-up 2.04 us, no bit wrong). The first of those runs
-found the wake-up missed at ff with 1.08 V and at ff with wcs passives (7.26 us), which the
-power-down clamp of the sink's held gates mended (doc/failures.rst).
+The double-fire design before the cascodes read 118.1 uVrms at ff with 1.08 V, and its channel and
+wake-up runs at the crossings did not complete. Before the double fire every row held at every
+crossing (noise 99.0, 65.7, 77.6 and 83.2 uVrms, power-down 15.0, 0.80, 0.68 and 17.7 nA, wake-up
+2.04 us, no bit wrong). The first of those runs found the wake-up missed at ff with 1.08 V and at ff
+with wcs passives (7.26 us), which the power-down clamp of the sink's held gates mended
+(doc/failures.rst).
 
 Offset and ripple
 -----------------
+
+`signoff sim -j 5 bench/mc.toml offset --corner tt,ss,ff` on the cascoded design took 56 minutes
+beside the corner crossings (three runs) and about 280 CPU-minutes. Every ngspice run completed.
+Mean plus three sigma: 286 uV at tt, 369 at ss and 524 at ff (sigma 88, 116 and 161 uV); the
+samples, their split by stage at ff and the first run of the repair are in doc/failures.rst (fifth
+attempt). The ripple bench was not run on this design.
+
+Double fire before the cascodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 `signoff sim -j 8 bench/mc.toml offset ripple random channel_fast --corner tt,ss,ff` on the
 double-fire design, beside the corner crossings and, for its ripple part, beside the last CI run.

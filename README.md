@@ -58,56 +58,66 @@ is drawn or extracted yet.
 |---|---|---|---|---|---|
 | function_tt, bits wrong of 100 | 0 | 0 | | | met |
 | decisions, bits wrong of 100 | 0 | 0 | 0 | 0 | met |
-| active_power | 3 uW at tt | 2.92 uW | (1.89) | (4.07) | met |
-| powerdown, vdd + ibias + col + ref | 20 nA | 1.12 nA | 0.69 nA | 16.9 nA | met |
+| active_power | 3 uW at tt | 2.89 uW | (1.87) | (4.04) | met |
+| powerdown, vdd + ibias + col + ref | 20 nA | 1.95 nA | 1.44 nA | 16.6 nA | met |
 | wakeup, worst of eight releases | 2.6 us | 2.04 us | 2.04 us | 2.04 us | met |
-| noise of the channel, estimate | 100 uVrms | 79.7 | 88.2 | 98.1 | met |
-| offset, mean + 3 sigma of 20 samples | 150 uV | 437 | 456 | 684 | missed, open (make mc) |
-| ripple, worst of 10 samples | 100 uV | 76.8 | 76.2 (4 of 10) | 89.9 | open at ss (make mc) |
-| decisions at 1.3 MS/s (stretch) | 0 | 0 | 0 | 0 | stretch, met, outside CI |
-| noise of the channel (stretch) | 75 uVrms | 79.7 | 88.2 | 98.1 | stretch, missed |
+| noise of the channel, estimate | 100 uVrms | 78.6 | 93.8 | 93.0 | met |
+| offset, mean + 3 sigma of 20 samples | 150 uV | 286 | 369 | 524 | missed, open (make mc) |
+| ripple, worst of 10 samples | 100 uV | | | | open, not run on this design (make mc) |
+| decisions at 1.3 MS/s (stretch) | 0 | | | | stretch, not run on this design |
+| noise of the channel (stretch) | 75 uVrms | 78.6 | 93.8 | 93.0 | stretch, missed |
 | model, sequencer bench and flow | | | | | not built yet |
 
-The offset samples have a sigma of 145, 147 and 223 uV at tt, ss and ff, against 719 to 948 uV
-before stage 1 fired twice. Four recorded attempts and the split by stage that leads to the
-design are in doc/failures.rst: stage 2 is the largest part left.
+The offset samples have a sigma of 88, 116 and 161 uV at tt, ss and ff, against 145, 147 and
+223 uV before the cascodes. Five recorded attempts and the split by stage are in doc/failures.rst.
+At ff the load capacitors' mismatch times the two fires' common-mode drop gives about 63 uV sigma
+by hand, so the double fire cannot meet the row there with 1.5 pF loads, and stages 3 and 4 with
+the latch now give as much as stage 2.
 
-The ripple figures are the readout of the latch inputs inside its plus and minus 100 uV chords.
-Six ss samples of the last make mc run did not complete, and the tt samples were run again by
-hand from the decks that signoff wrote (doc/runtime.rst), so the row stays open.
+The ripple bench was last run on the double-fire design before the cascodes (worst samples 76.8,
+92.6 and 89.9 uV at tt, ss and ff, read inside the latch-input chords; doc/runtime.rst), and the
+row stays open.
 
 The noise row is the channel's own input-referred noise, estimated from .noise of the column and
 the sampled kT/C and partition charges of the transient: the sink and input capacitors between
 the two stage-1 fires, both fires' partition noise, every later stage's reset, fire and second
-precharge, and the latch. The stage-1 gate reset is shared by both fires and cancels. The bench pixel's follower is not part
-of the channel and is printed apart by the same bench:
+precharge, and the latch. The stage-1 gate reset is shared by both fires and cancels. The bench
+pixel's follower is not part of the channel and is printed apart by the same bench:
 
-| Noise (uVrms, schematic, final CI run) | tt | ss | ff |
+| Noise (uVrms, schematic, last CI run) | tt | ss | ff |
 |---|---|---|---|
-| channel (the row) | 79.7 | 88.2 | 98.1 |
+| channel (the row) | 78.6 | 93.8 | 93.0 |
 | bench pixel follower | 100.5 | 96.8 | 120.9 |
-| total at the input | 128.2 | 130.9 | 155.7 |
+| total at the input | 127.5 | 134.8 | 152.5 |
 
-At the crossing of ff with 1.08 V and 85 C, outside CI, the channel's noise is 118.1 uVrms,
-over the row, because stage 1's kick follows the pull-up lift of its gates from vdd. The miss is
-listed in signoff/pending (doc/runtime.rst, corner crossings).
+Stage 2 now fires in moderate inversion, where the bench's partition term reads low. With the
+stage-2 partition term scaled by hand by the factor of the design review (1.31, finding 47), the
+row would read 98.3 uVrms at ss and 99.3 at ff, inside the row by less than 2 uVrms.
+At the crossing of ff with 1.08 V and 85 C, outside CI, the channel's noise is 117.4 uVrms, over
+the row, and listed in signoff/pending (doc/runtime.rst, corner crossings).
 
-At 1.3 MS/s (`signoff sim bench/mc.toml channel_fast`) every bit is right at tt, ss and ff. The
-single-fire design read the 700 uV step two conversions after the 20-electron event wrong at
-every corner. What stage 1 keeps of the event is shared by both fires, which we take to be why
-it is gone (not measured apart).
+The channel bench follows its 20-electron event with a 0.7 mV step, the direction in which the
+channel's memory of the event would misread it, and prints the threshold shift of that step
+against the same step without an event (event_shift_uv, read at the stage-2 outputs) and the
+lowest stage-2 gate or source level in stage 2's window (stage2_low_v). It also prints the
+latch-input common mode and the gain of each stage, taken between a 0.7 and a 0.3 mV conversion
+(stage 4 is compressed at that input):
 
-The channel bench also prints the latch-input common mode and the gain of each stage, taken
-between a 0.7 and a 0.3 mV conversion (stage 4 is compressed at that input):
-
-| Figure | tt | ss | ff |
+| Figure (last CI run) | tt | ss | ff |
 |---|---|---|---|
-| cm_latch_v (lowest of 100) | 0.80 V | 0.69 V | 0.81 V |
-| stage gains 1 to 4 | 3.2, 8.7, 9.0, 6.4 | 2.3, 8.3, 8.7, 6.6 | 3.4, 5.4, 8.7, 3.1 |
+| event_shift_uv | 28.0 uV | 6.8 uV | 53.2 uV |
+| stage2_low_v | 0.006 V | 0.184 V | -0.096 V |
+| cm_latch_v (lowest of 100) | 0.77 V | 0.66 V | 0.81 V |
+| stage gains 1 to 4 | 3.4, 7.4, 8.8, 6.7 | 2.3, 7.3, 8.5, 6.9 | 3.9, 4.8, 8.8, 3.3 |
+
+Before the cascodes the shift was 144 uV at tt and 238 uV at ff, and the step after the event read
+0 at ff. The two stage-1 fires now convert a stored difference within 0.5 % of each other at ss,
+1.2 % at tt and 1.9 % at ff (doc/failures.rst). At ff the stage-2 source is kicked below vss,
+while its gates stay above it (signoff/pending, stage2_low_ff).
 
 Stage 1's gain follows its kick, which is the level that its floating source reaches in the
 diode settle, and so the pull-up lift of its gates from vdd. It is lowest at ss and highest at
-ff. We kept that kick. Each fire moves about a third more charge at ff than at tt (0.76 against
+ff. We kept that kick. Each fire moves about a third more charge at ff than at tt (0.78 against
 0.57 pC in the noise bench), which the noise row at 85 C needs, and the power row allows no more
 charge at tt, so a kick held constant over supply and corner would miss one of the two. Stage 2
 instead resets its gates high enough that they stay above vss through both fires' drop at ff. Its
