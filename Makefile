@@ -28,7 +28,9 @@ mc: build
 	signoff sim -j $(JOBS) bench/mc.toml offset ripple --corner $(CORNER)
 
 # CI
-check: build test signoff
+# pytest runs beside signoff, because the channel bench alone sets CI's wall time.
+check: build
+	$(MAKE) -j2 --output-sync=target test signoff
 
 test:
 	python3 -m pytest -q -p no:cacheprovider tests
