@@ -364,7 +364,7 @@ vdd). So the two fires agree within 1 % at ss, and within 1.2 % at tt and 1.9 % 
 0.1 % at ff, but the transfer devices then fired in triode at ff (below), and a 1u/0.25u cascode
 gave 1.1 % at tt and 1.7 % at ff.
 
-The rest of the mismatch is not the drain voltage. The same scratch deck showed:
+We looked at what is left of the mismatch in the same scratch deck:
 
 - vcas from 0.65 to 0.85 V (ideal source) moved the ratio at ff by under 1 %, lower vcas matching
   better.
