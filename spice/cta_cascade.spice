@@ -1,12 +1,12 @@
 .subckt cta_cascade g1p g1n outp outn eq1_p pup1_n eq_n pup_n
 + dio1_p dio2_n dio3_n dio4_n prc1_n prc2_n prc3_n prc4_n src1_p srp2_n srp3_n srp4_n flw2_p flw3_p flw4_p
-+ drx1_n kick2 kick3 kick4 drn1_n drn2_n drn3_n drn4_n vcas vdd vss
++ drx1_n kick2 kick3 kick4 drn1_n drn2_n drn3_n drn4_n vcas vpark vdd vss
 
 * STAGES
 xs1 g1p g1n o1p o1n eq1_p pup1_n dio1_p prc1_n src1_p drx1_n drn1_n vcas vdd vss cta_stage1
-xs2 g2p g2n o2p o2n eq_n pup_n dio2_n prc2_n srp2_n flw2_p kick2 drn2_n vdd vss cta_stage2
-xs3 g3p g3n o3p o3n eq_n pup_n dio3_n prc3_n srp3_n flw3_p kick3 drn3_n vdd vss cta_stage3
-xs4 g4p g4n outp outn eq_n pup_n dio4_n prc4_n srp4_n flw4_p kick4 drn4_n vdd vss cta_stage4
+xs2 g2p g2n o2p o2n eq_n pup_n dio2_n prc2_n srp2_n flw2_p kick2 drn2_n vpark vdd vss cta_stage2
+xs3 g3p g3n o3p o3n eq_n pup_n dio3_n prc3_n srp3_n flw3_p kick3 drn3_n vpark vdd vss cta_stage3
+xs4 g4p g4n outp outn eq_n pup_n dio4_n prc4_n srp4_n flw4_p kick4 drn4_n vpark vdd vss cta_stage4
 
 * COUPLING CAPACITORS
 xcc2p o1p g2p cap_cmim w=16.3u l=16.3u $ 0.4 pF, kT/C of the stage-2 gate reset

@@ -1,4 +1,4 @@
-.subckt cta_stage4 gp gn op on eq_n pup_n dio_n prc_n srp_n flw_p kick drn_n vdd vss
+.subckt cta_stage4 gp gn op on eq_n pup_n dio_n prc_n srp_n flw_p kick drn_n vpark vdd vss
 
 * TRANSFER PAIR
 xm1 dp gp s vss sg13_lv_nmos w=0.3u l=0.5u
@@ -7,7 +7,8 @@ xm2 dn gn s vss sg13_lv_nmos w=0.3u l=0.5u
 * SHARED SOURCE
 xci s vss cap_cmim w=5.8u l=5.8u $ 0.05 pF
 xck s kick cap_cmim w=2.1u l=2.1u $ kick of about 4 nUT
-xmsrp s srp_n vss vdd sg13_lv_pmos w=0.3u l=0.5u $ parks the source near a PMOS threshold while the gates are reset
+xmsrp s srp_n park_mid vdd sg13_lv_pmos w=0.6u l=0.13u $ park switch, short so that the level device sets the park
+xmlvl park_mid vpark vss vdd sg13_lv_pmos w=0.3u l=0.5u $ parks the source a PMOS threshold above vpark while the gates are reset
 xmflw s flw_p vss vss sg13_lv_nmos w=0.15u l=10u $ follower load, so the source tracks the common-mode step from the stage before
 
 * GATE PRE-RESET

@@ -34,7 +34,7 @@ xdrivers eq pup eq1 pup1 dio1 dio2 dio3 dio4 prc1 prc2 prc3 prc4 src1 srp2 srp3 
 xinput col ref g1p g1n input_caps
 xcascade g1p g1n outp outn eq1_p pup1_n eq_n pup_n dio1_p dio2_n dio3_n dio4_n
 + prc1_n prc2_n prc3_n prc4_n src1_p srp2_n srp3_n srp4_n flw2_p flw3_p flw4_p
-+ drx1_n kick2_p kick3_p kick4_p drn1_n drn2_n drn3_n drn4_n vcas vdd vss cta_cascade
++ drx1_n kick2_p kick3_p kick4_p drn1_n drn2_n drn3_n drn4_n vcas vpark vdd vss cta_cascade
 xlatch outn outp lat_p decision decision_n vdd vss strongarm $ the column side ends low for a photon
 xflop decision xfer_p xfer_n dout vdd vss psff
 
@@ -43,6 +43,9 @@ xsink ibias col sink_p sink_n dio1_p vdd vss column_sink
 
 * CASCODE BIAS
 xcascode_bias ibias vcas sink_p vdd vss cascode_bias
+
+* PARK LEVEL
+xpark_bias ibias vpark sink_p sink_n vdd vss park_bias
 
 * WIRE LOAD ESTIMATE
 cw_eq1_p eq1_p vss 10f
@@ -83,5 +86,6 @@ cw_col col vss 20f
 cw_ref ref vss 20f
 cw_dout dout vss 5f
 cw_vcas vcas vss 10f
+cw_vpark vpark vss 10f
 
 .ends poira_column

@@ -1,0 +1,46 @@
+.subckt park_bias ibias vpark en en_b vdd vss
+
+* LEVEL STACK
+* vpark sits a PMOS and two NMOS gate-source voltages below vdd. The park devices of stages 2 to
+* 4 hold their sources one PMOS threshold above vpark, so each stage resets its gates near vdd
+* less two NMOS thresholds, high enough that the drop of the stage before leaves them above vss
+* at ff with 1.32 V. At ss with 1.08 V the stack runs out of headroom and vpark rests near vss.
+xm1 stack_top en_b header_mid1 vdd sg13_lv_pmos w=0.3u l=0.13u $ header, three in series, cuts the stack in power-down
+xm1b header_mid1 en_b header_mid2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xm1c header_mid2 en_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xm2 stack_a stack_a stack_top vdd sg13_lv_pmos w=0.3u l=0.5u
+xm3 stack_a stack_a stack_b vss sg13_lv_nmos w=0.3u l=0.13u
+xm4 stack_b stack_b vpark vss sg13_lv_nmos w=0.3u l=0.13u
+
+* SINK FROM THE SINK REFERENCE
+* ibias floats up in power-down, so the long mirror device is kept with its channel near vdd
+* there: its gate oxide would leak tens of nA at ff and 85 C over a channel at vss.
+xm5 vpark en switch_mid vss sg13_lv_nmos w=0.3u l=0.13u $ two in series at minimum L, they hold vdd off in power-down
+xm6 switch_mid en sink_top vss sg13_lv_nmos w=0.3u l=0.13u
+xm7 sink_top en vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ holds the mirror's drain at vdd in power-down
+xm8 sink_top ibias sink_foot1 vss sg13_lv_nmos w=0.15u l=100u $ about 13 nA, as in cascode_bias
+xm9 sink_foot1 en sink_foot2 vss sg13_lv_nmos w=0.3u l=0.13u $ three in series at minimum L, longer NMOS leak more
+xm10 sink_foot2 en sink_foot3 vss sg13_lv_nmos w=0.3u l=0.13u
+xm11 sink_foot3 en vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* POWER-DOWN HOLD
+* vpark waits at vss in power-down, and after the release the stack lifts it from below, which is
+* fast, instead of the 13 nA sink pulling it down.
+xm12 vpark en_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* DECOUPLING
+xc1 vpark vss cap_cmim w=5.8u l=5.8u $ 50 fF, holds vpark through the park switches' edges
+
+* WIRE LOAD ESTIMATE
+cw1 stack_top vss 0.5f
+cw1b header_mid1 vss 0.5f
+cw1c header_mid2 vss 0.5f
+cw2 stack_a vss 1f
+cw3 stack_b vss 1f
+cw4 switch_mid vss 0.5f
+cw5 sink_top vss 0.5f
+cw6 sink_foot1 vss 0.5f
+cw7 sink_foot2 vss 0.5f
+cw8 sink_foot3 vss 0.5f
+
+.ends park_bias
