@@ -1,16 +1,19 @@
 .subckt park_bias ibias vpark en en_b vdd vss
 
 * LEVEL STACK
-* vpark sits a PMOS and two NMOS gate-source voltages below vdd. The park devices of stages 2 to
-* 4 hold their sources one PMOS threshold above vpark, so each stage resets its gates near vdd
-* less two NMOS thresholds, high enough that the drop of the stage before leaves them above vss
-* at ff with 1.32 V. At ss with 1.08 V the stack runs out of headroom and vpark rests near vss.
+* vpark sits a PMOS and three NMOS gate-source voltages below vdd. The park devices of stages 2 to
+* 4 hold their sources one PMOS threshold above vpark, so each stage resets its gates higher at ff
+* and at high supply, where the stage before drops its outputs furthest. At ss, and at ff with
+* 1.08 V, the stack runs out of headroom and vpark rests near vss. A higher vpark leaves too little
+* room above the reset level for the gate pre-reset, and the reset then stores less of the pair's
+* threshold difference.
 xm1 stack_top en_b header_mid1 vdd sg13_lv_pmos w=0.3u l=0.13u $ header, three in series, cuts the stack in power-down
 xm1b header_mid1 en_b header_mid2 vdd sg13_lv_pmos w=0.3u l=0.13u
 xm1c header_mid2 en_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xm2 stack_a stack_a stack_top vdd sg13_lv_pmos w=0.3u l=0.5u
 xm3 stack_a stack_a stack_b vss sg13_lv_nmos w=0.3u l=0.13u
-xm4 stack_b stack_b vpark vss sg13_lv_nmos w=0.3u l=0.13u
+xm4 stack_b stack_b stack_c vss sg13_lv_nmos w=0.3u l=0.13u
+xm4b stack_c stack_c vpark vss sg13_lv_nmos w=0.3u l=0.13u
 
 * SINK FROM THE SINK REFERENCE
 * ibias floats up in power-down, so the long mirror device is kept with its channel near vdd
@@ -37,6 +40,7 @@ cw1b header_mid1 vss 0.5f
 cw1c header_mid2 vss 0.5f
 cw2 stack_a vss 1f
 cw3 stack_b vss 1f
+cw3b stack_c vss 1f
 cw4 switch_mid vss 0.5f
 cw5 sink_top vss 0.5f
 cw6 sink_foot1 vss 0.5f
