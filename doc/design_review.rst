@@ -383,9 +383,10 @@ reviewed had 2u/0.25u to 4u/0.5u cascodes, a 4u/0.5u stage-1 pair and stages 3 a
        6 to 9.6 nA through its gate at 1.32 V and 85 C, so the power-down current at ff would
        be 28 to 35 nA, and 18.9 to 20.6 nA with 2u/0.25u cascodes.
      - blocks powerdown
-     - Also seen in simulation: 21.4 nA at ff with 2u/0.25u. The cascodes are 1u/0.13u, and the
-       bench reads 16.6 nA at ff. vcas is still held at vdd in power-down, so that it settles from
-       above after the release.
+     - Also seen in simulation: 21.4 nA at ff with 2u/0.25u. The cascodes are 0.25u/0.5u, the gate
+       area of 1u/0.13u, and the bench reads 19.1 nA at ff with the park level of stages 2 to 4
+       (17.5 nA without it). vcas is still held at vdd in power-down, so that it settles from above
+       after the release.
      - powerdown bench at ff and at the ff_wcs crossing
    * - 41
      - With the drain held near 0.4 to 0.6 V the 4u/0.5u pair loses the current that its drain
@@ -400,17 +401,20 @@ reviewed had 2u/0.25u to 4u/0.5u cascodes, a 4u/0.5u stage-1 pair and stages 3 a
        0.9 to 1.3 % at ff, and leaves 33 to 54 uV after an event at ff. A longer cascode (4u/1u,
        4u/2u) would give 1.7 and 1.4 %.
      - risk (memory, offset)
-     - Not taken: longer cascodes leak through their gates in power-down (finding 40), and a
-       1u/0.25u cascode matched the fires only 0.1 % better than 1u/0.13u. The match is 1.2 % at
-       tt, 0.5 % at ss and 1.9 % at ff (doc/failures.rst).
+     - Also seen in simulation with 1u/0.13u (1.2 % at tt, 1.9 % at ff), but a longer cascode of
+       the same W/L helped little. The match followed the drain headroom early in each fire. The
+       cascodes are 0.25u/0.5u, and the fires agree within 0.90 % at tt, 0.52 % at ss and 0.66 % at
+       ff for about 10 % less stage-1 gain at ff (doc/failures.rst). The event shift is 18.9, 4.4
+       and 22.8 uV.
      - channel bench event_shift_uv; fire gains in doc/failures.rst
    * - 43
      - Each 4u/0.5u cascode puts 11 to 14 fC of gate charge on vcas at every fire, a step of 120
        to 140 mV on 0.18 pF that recovers in 1.5 to 1.9 us, so fire 1 and fire 2 see vcas about
        9 mV apart.
      - risk (fire matching)
-     - The 1u/0.13u cascodes put about a quarter of 2u/0.25u's 3 to 4 fC on vcas. The fire gains
-       in doc/failures.rst were measured with the real vcas.
+     - The cascodes are 0.25u/0.5u, with the gate area of 1u/0.13u and about a quarter of
+       2u/0.25u's 3 to 4 fC on vcas. The fire gains in doc/failures.rst were measured with the real
+       vcas.
      - fire gains in doc/failures.rst
    * - 44
      - The 0.15u/5u park of the stage-2 source is not in weak inversion and too weak to settle in
@@ -424,16 +428,20 @@ reviewed had 2u/0.25u to 4u/0.5u cascodes, a 4u/0.5u stage-1 pair and stages 3 a
      - At ff with 1.32 V the stage-2 source follows the follower load and is kicked to about
        -14 to -43 mV, below vss.
      - minor
-     - Not mended, for the reason under finding 44. The channel bench prints stage2_low_v at
-       every corner (README), and the miss at ff is in signoff/pending.
+     - Also seen in simulation (-96 mV at ff). Stages 2 to 4 now park their sources a PMOS
+       threshold above vpark, a level from park_bias that follows vdd less four thresholds, and
+       stage2_low_v reads 0.032, 0.205 and 0.032 V at tt, ss and ff (findings 49 to 55).
      - channel bench stage2_low_v
    * - 46
      - The stronger stage 2 doubles its charge at ff, and its common-mode step at the stage-3
        gates grows to 0.35 to 0.42 V, so stage 3 fires from gates at 0.07 to 0.14 V with its
        source kicked to -0.11 to -0.13 V at ff.
      - risk (decisions, offset at ff)
-     - Not changed. A scratch run of the channel at ff put the stage-3 gates as low as 0.01 V and
-       its source at -0.23 V in its window; every bit is right at ff and stage 3's gain is printed.
+     - Not changed at first. A scratch run of the channel at ff put the stage-3 gates as low as
+       0.01 V and its source at -0.23 V in its window. With the park level (finding 45) the
+       stage-3 gates stay above 0.22 V at every corner, while the kick still takes the stage-3
+       source to -0.15, -0.12 and -0.08 V at tt, ss and ff for under half a cycle (scratch fire
+       deck). Every bit is right and stage 3's gain is printed.
      - channel bench bit_errors and gains at ff and the crossings
    * - 47
      - The 2u/3u pair fires in moderate inversion, where the noise bench's partition term
@@ -451,3 +459,78 @@ reviewed had 2u/0.25u to 4u/0.5u cascodes, a 4u/0.5u stage-1 pair and stages 3 a
        at ff but raised the offset sigma at ss to 274 uV, mostly from stage 3, so stages 3 and 4
        keep their earlier sizes (doc/failures.rst).
      - offset bench by make mc, split by stage
+
+Review of the park level
+------------------------
+
+Stages 2 to 4 now park their sources above vpark from park_bias, and the stage-1 cascodes are
+0.25u/0.5u. This review was worked after the change had been built and run on scratch copies, not
+before: one reviewer took the first version (vpark two NMOS and a PMOS Vgs below vdd) through by
+hand at ss, ss with 1.32 V, ff with 1.08 V and ff, from the specification and the circuit files,
+with operating points, sweeps and one transient of single transistors of the kit. No stage,
+cascade or bias block was simulated in the review. The fix column says what the built design does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 49
+     - vpark (0.57 V at ff, 0.37 V at ff with 1.08 V) puts the stage-2 reset level within 0.13 to
+       0.17 V of vdd, and the one-cycle pre-reset lifts the gates only 2 to 3.3 nUT above it, so
+       the reset leaves 3.8 % of the pair's threshold difference unstored at ff and 12.9 % at ff
+       with 1.08 V by hand (0.15 and 1.9 % with the earlier park).
+     - blocks offset at ff with 1.08 V
+     - Also seen in simulation: with a 2 mV threshold difference planted on stage 2 the first
+       version stored 70.5 % of it at ff and 81.1 % at tt with 0.8 pF coupling capacitors, against
+       95.0 and 94.8 % with the earlier park. vpark is now three NMOS Vgs and a PMOS Vgs below
+       vdd, and the coupling capacitors stay at 0.4 pF, which stores 92.6 and 94.5 % (doc/failures.rst).
+       A stronger pull-up stores more but costs about 0.1 uW at tt.
+     - scratch fire deck with a planted threshold difference; offset bench by make mc
+   * - 50
+     - Stages 3 and 4 reset from vpark, which is 0.2 V lower at ff with 1.08 V than at ff, so their
+       gates may fall to about 0.09 and 0.04 V in their windows there.
+     - risk (decisions, stage-3 offset at ff with 1.08 V)
+     - Not changed. With three NMOS diodes the stage-4 gates reach 0.11 V at ff (scratch fire
+       deck). The channel bench prints only the stage-2 levels.
+     - channel bench bit_errors at the crossings; not yet: stage-3 and stage-4 levels printed
+   * - 51
+     - After power-down the stage-2 gates start below the new transfer point, so the first resets
+       charge the source and store a fraction unlike the steady one. vpark itself settles with
+       0.44 us.
+     - risk (wake-up on silicon)
+     - Not changed. The wake-up bench has no mismatch and reads 2.04 us at every corner and
+       crossing (README, doc/runtime.rst).
+     - wakeup bench; not yet: wake-up on the worst offset sample
+   * - 52
+     - The power-down margin at ff is about 0.8 nA. The 0.25u/0.5u cascodes leak 0.77 nA each
+       through their gates (0.30 nA for 1u/0.13u), and about 1 nA of park_bias's share is not
+       explained by its devices' operating points.
+     - risk (power-down)
+     - Not changed. The powerdown bench reads 19.1 nA at ff. A 0.15u/1u header or 0.15u/0.3u
+       cascodes would save 0.15 and 1 nA; the second needs the fire match checked again.
+     - powerdown bench at ff and the ff crossings
+   * - 53
+     - Supply ripple in cycle 28 moves the stored fraction of finding 49 (1.4 % of the threshold
+       difference for 30 mV at ff), about 8 uV at the input at ff and 19 uV at ss on a
+       three-sigma sample. vpark itself sees 0.8 % of a 33 MHz ripple.
+     - risk (ripple)
+     - Not changed. The ripple bench was not run on this design.
+     - not yet: ripple bench by make mc
+   * - 54
+     - The two-device park carries 161 to 212 nA at the end of the stage-2 reset and settles the
+       source as the single PMOS did.
+     - minor
+     - No change needed.
+     - channel bench at tt, ss and ff
+   * - 55
+     - The narrow cascodes leave the transfer devices' drains at 0.27 to 0.34 V at ss and 0.06 to
+       0.21 V early in a fire at ff, so the pair starts each fire at ff in triode.
+     - minor
+     - No change. The fire match was measured in the scratch fire deck (doc/failures.rst), and the
+       offset bench by make mc draws the cascodes' mismatch with the rest.
+     - scratch fire deck; offset bench by make mc

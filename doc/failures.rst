@@ -553,6 +553,302 @@ are now as large as stage 2. What bounds the double fire:
 A sixth attempt would start from the load term and stages 3 and 4, after the rest of the
 specification stands.
 
+The offset run of the matched fires
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fires were then matched within 1 % with 0.25u/0.5u cascodes, and stages 2 to 4 were parked
+from vpark (entries below). The same make mc run on that design (commit f1acea9, schematic, 20
+locked samples a corner) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean (uV)
+     - Sigma (uV)
+     - Mean plus three sigma (uV)
+     - Lowest and highest sample (uV)
+   * - tt
+     - +27
+     - 86
+     - 285
+     - -134, +206
+   * - ss
+     - +62
+     - 129
+     - 449
+     - -114, +406
+   * - ff
+     - +30
+     - 181
+     - 575
+     - -370, +366
+
+This belongs to the fifth attempt, and the row is still missed, worse than before at ss and ff.
+The 20 ff samples, rerun with the stage nodes saved and split as above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part (ff)
+     - Sigma (uV)
+     - Before the match and the park
+   * - stage 1 with the column
+     - 133
+     - 116
+   * - stage 2 itself
+     - 102
+     - 63
+   * - stage 3
+     - 46
+     - 78
+   * - stage 4 with the latch
+     - 14
+     - 51
+   * - total
+     - 181
+     - 161
+
+Stages 3 and 4 now end their resets higher above their thresholds and fell to less than half.
+Stage 2 rose, because its reset stores a few percent less of its threshold difference with the
+higher park (entry on reset storing below), and stage 1 rose a little, which fits the transfer
+devices starting each fire at ff in triode behind the narrow cascodes, where their cascodes'
+threshold mismatch reaches the output (design review, finding 55). Matching the fires did not by
+itself lower the offset, so what stage 1 leaves is not set by the match at ff.
+
+Fires still apart with the short cascode
+----------------------------------------
+
+With the 1u/0.13u cascodes the two stage-1 fires still converted a stored difference 1.2 % (tt)
+and 1.8 % (ff) apart, against 1 % wanted. We swept the cascode size in the scratch fire deck
+described above (a difference of 2.97 mV held on the column, conversion 6):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cascode
+     - Gain of fire 1 at ff
+     - Fire 2 over fire 1 at ff
+     - Fire 2 over fire 1 at tt
+   * - 1u/0.13u
+     - 4.480
+     - 1.0187
+     - 1.0125
+   * - 1u/0.5u
+     - 4.516
+     - 1.0156
+     - 1.0111
+   * - 1u/1u
+     - 4.396
+     - 1.0126
+     - 1.0095
+   * - 0.5u/0.5u
+     - 4.335
+     - 1.0134
+     - 1.0096
+   * - 0.5u/1u
+     - 4.018
+     - 1.0073
+     - 1.0083
+   * - 0.3u/0.6u
+     - 3.960
+     - 1.0066
+     - 1.0083
+   * - 0.25u/0.5u
+     - 3.943
+     - 1.0061
+     - 1.0083
+   * - 0.3u/1u
+     - 3.384
+     - 1.0016
+     - 1.0074
+   * - 0.3u/2u
+     - 2.239
+     - 0.9919
+     - 1.0054
+
+A longer cascode of the same W/L matched the fires little better, while every cascode that
+matched them within 1 % also lost stage-1 gain at ff. With the 0.25u/0.5u cascode and vcas forced
+by an ideal source, 0.95 V at ff gave a gain of 4.280 and a ratio of 1.0127, and 1.10 V gave 4.468
+and 1.0170. So the match follows how far the cascode's Vgs pulls the transfer devices' drains
+down early in each fire, more than the cascode's own output conductance, and we did not find a
+size that keeps the full gain.
+
+Fix: the cascodes are 0.25u/0.5u, the gate area of 1u/0.13u. The two fires of the final design
+(same deck, with the stage 2 to 4 parks below) agree within 1 % at every corner, with up to 10 mV
+left on the outputs by fire 1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stored difference (mV)
+     - Left by fire 1 (mV)
+     - Gain of fire 1
+     - Gain of fire 2
+     - Fire 2 over fire 1
+   * - tt
+     - 1.49
+     - 5.52
+     - 3.716
+     - 3.749
+     - 1.0090
+   * - tt
+     - 2.97
+     - 10.65
+     - 3.581
+     - 3.610
+     - 1.0083
+   * - ss
+     - 1.49
+     - 3.82
+     - 2.564
+     - 2.578
+     - 1.0052
+   * - ss
+     - 4.18
+     - 9.93
+     - 2.377
+     - 2.388
+     - 1.0044
+   * - ff
+     - 1.48
+     - 5.96
+     - 4.020
+     - 4.043
+     - 1.0057
+   * - ff
+     - 2.97
+     - 11.70
+     - 3.944
+     - 3.970
+     - 1.0066
+
+The channel bench's event shift fell from 28.0, 6.8 and 53.2 uV to 18.9, 4.4 and 22.8 uV at tt,
+ss and ff (README). The powerdown bench read 17.5 nA at ff with these cascodes, against 16.6 nA,
+because a 0.25u/0.5u NMOS leaks 0.77 nA through its gate at ff and 85 C over a channel at vss, and a
+1u/0.13u one 0.30 nA (single-device operating points, design review finding 52).
+
+Noise at ff with the narrow cascode
+-----------------------------------
+
+The cascode change alone took the noise bench at ff from 93.0 to 99.6 uVrms, inside the row by
+0.4 uVrms. The gain from the input to the stage-2 gates fell from 4.15 to 3.47, and the later
+stages' share rose from 57.3 to 67.2 uVrms. The largest later term was stage 2's own partition
+noise, because stage 2 moved only 37 fC a fire at ff against 73 fC at tt (next entry).
+
+Fix: the new park level of stages 2 to 4 (next entry) roughly doubles stage 2's charge at ff. The
+noise bench reads 79.5, 95.5 and 88.6 uVrms at tt, ss and ff with the final park.
+
+Stage sources below vss and a starved stage 2 at ff
+---------------------------------------------------
+
+Stages 2 to 4 parked their sources one PMOS threshold above vss while their gates were reset, so
+the gates settled at that level plus the pair's Vgs, and both fall at ff (0.61 V at the end of the
+stage-2 reset at ff against 0.75 V at tt), while the stage-1 outputs fall furthest there over the
+two fires (0.52 V against 0.34 V at tt). In a scratch copy of the channel at ff the stage-2 gates
+ended at 0.11 V, the stage-2 follower took the source to the gates' level, and the kick then
+took it to -88 mV. Stage 2 fired from a Vgs of about 0.2 V and moved half its tt charge, and the
+stage-4 gates fell to -0.17 V, where stage 4 hardly fired. With the park PMOS's gate pulled to an
+ideal 0.55 V at ff instead of vss, the stage-2 source stayed above 0.17 V and stage 2's charge
+doubled.
+
+Fix: each park is a short PMOS switch in series with a PMOS whose gate is a static level, vpark,
+from a new bias block (park_bias). vpark sits a PMOS and three NMOS Vgs below vdd on a 13 nA
+mirror of ibias, so it rises at ff and at high supply and rests near vss at ss and at low supply,
+where the parks are what they were. A first version with two NMOS diodes put vpark at 0.57 V at
+ff and lost part of the reset (next entry but one). With three, the lowest stage-2 gate or source
+level in stage 2's window is 0.032, 0.205 and 0.032 V at tt, ss and ff (channel bench), and stage
+2's gain at ff is 7.0 against 5.0 with the earlier park. The stage-3 and stage-4 sources are still
+kicked below vss at the edge of their kicks at every corner, down to -0.15 and -0.26 V, and come
+back above vss within half a cycle, and the stage-4 gates reach 0.11 V at ff (scratch fire deck,
+conversions 4 and 6).
+
+Power-down current of the park level
+------------------------------------
+
+The first park_bias held vpark at vss in power-down with the stack still tied to vdd, and the
+powerdown bench read 1280 nA at ff. With a header on the stack it read 44.8 nA when the mirror's
+drain followed vpark to vss, because the 0.15u/100u mirror device then has ibias, floating up in
+power-down, over a channel at vss, and its 15 um2 of gate leak about 25 nA at ff and 85 C.
+
+Fix: in power-down a PMOS holds the mirror's drain at vdd, a stacked NMOS pair isolates it from
+vpark, and the header is three PMOS in series. The powerdown bench reads 19.1 nA at ff, against
+17.6 nA with vpark an ideal source at vss (scratch copies), and 2.3 and 1.7 nA at tt and ss. About
+1 nA of the block's share is not explained by the operating points of its devices.
+
+Reset storing lost to a high park
+---------------------------------
+
+With vpark two NMOS thresholds below vdd less a PMOS, the stage-2 gates reset to within 0.17 V of
+vdd at ff, and the one-cycle pre-reset of cycle 28 lifted them only about 65 mV above that level,
+because its 0.15u/2u PMOS has little drain voltage left there. The diode reset then drops the gates
+by only that much, and a pair stores its threshold difference to within about exp(-drop/nUT). We
+measured it in the scratch fire deck with a 2 mV source in series with one stage-2 gate (a pure
+threshold difference), as the stored gate difference at the end of the reset and the stage-2
+output difference after its fire at zero input:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage 2 (fire deck)
+     - Stored at ff
+     - Stored at tt
+     - Output at ff (mV)
+     - Output at tt (mV)
+     - Supply current at tt (uA)
+   * - earlier park, 0.4 pF coupling
+     - 95.0 %
+     - 94.8 %
+     - -0.60
+     - -0.83
+     - 2.399
+   * - two NMOS diodes, 0.8 pF coupling
+     - 70.5 %
+     - 81.1 %
+     - -4.46
+     - -3.03
+     - 2.394
+   * - the same with a 0.3u/0.5u pull-up
+     - 89.2 %
+     - 94.5 %
+     - -1.66
+     - -0.90
+     - 2.569
+   * - the same with 0.4 pF coupling
+     - 93.1 %
+     - 96.0 %
+     - -1.07
+     - -0.67
+     - 2.491
+   * - three NMOS diodes, 0.8 pF coupling
+     - 83.4 %
+     - 86.9 %
+     - -2.52
+     - -2.10
+     - 2.379
+   * - three NMOS diodes, 0.4 pF coupling
+     - 92.6 %
+     - 94.5 %
+     - -1.13
+     - -0.90
+     - 2.368
+   * - the same with a 0.2u/1u pull-up
+     - 95.3 %
+     - 96.2 %
+     - -0.75
+     - -0.63
+     - 2.471
+
+The 0.8 pF coupling capacitors had taken the noise bench to 75.3, 90.0 and 82.0 uVrms at tt, ss
+and ff, because the kT/C of the stage-2 gate reset is the largest later term at ss. A stored
+fraction costs gate charge in proportion to the gate capacitance, and a stronger pull-up costs
+about 0.1 uW at tt, which the power row does not have.
+
+Fix: vpark is three NMOS thresholds below vdd less a PMOS, the coupling capacitors stay at 0.4 pF
+and the pull-up at 0.15u/2u. Stage 2 stores about as much as with the earlier park at ff and tt,
+and its gain at ff is higher, so what it leaves at the input is about the same.
+
 Wake-up at the fast crossings with the sink hold
 ------------------------------------------------
 

@@ -179,9 +179,10 @@ they cannot join CI within its 150 CPU-minutes at this cost a conversion.
 Corner crossings
 ----------------
 
-`signoff sim -j 3 bench/crossings.toml channel wakeup noise powerdown --corner
+`signoff sim -j 4 bench/crossings.toml channel wakeup noise powerdown --corner
 ff_low,ss_high,ss_bcs,ff_wcs` ran the channel outside CI at the crossings that the specification's
-ranges allow, on the cascoded design (schematic, beside the make mc run below):
+ranges allow, on the design with the narrow stage-1 cascodes and the park level of stages 2 to 4
+(commit f1acea9, schematic, beside the make mc run below):
 
 .. list-table::
    :header-rows: 1
@@ -198,52 +199,51 @@ ranges allow, on the cascoded design (schematic, beside the make mc run below):
    * - ff_low
      - ff, 1.08 V, 85 C, bcs
      - 0
-     - 27.5
-     - -0.017
+     - 19.8
+     - 0.084
      - 2.04
-     - 117.4 (missed)
-     - 13.9
-     - 2.18
+     - 114.4 (missed)
+     - 15.1
+     - 2.19
    * - ss_high
      - ss, 1.32 V, 0 C, wcs
      - 0
-     - 31.2
-     - 0.014
+     - 22.7
+     - 0.036
      - 2.04
-     - 64.8
-     - 1.39
-     - 3.82
+     - 66.1
+     - 1.64
+     - 3.81
    * - ss_bcs
      - ss, 1.08 V, 0 C, bcs
      - 0
-     - 15.4
-     - 0.128
+     - 10.4
+     - 0.147
      - 2.04
-     - 87.8
-     - 1.42
-     - 1.87
+     - 89.1
+     - 1.64
+     - 1.86
    * - ff_wcs
      - ff, 1.32 V, 85 C, wcs
      - 0
-     - 38.1
-     - -0.052
+     - 23.6
+     - 0.111
      - 2.04
-     - 94.1
-     - 16.5
-     - 4.03
+     - 90.8
+     - 18.8
+     - 4.02
 
-Every bit is right and every wake-up takes 2.04 us. Active power is a row at typical only, so the
-figures at 1.32 V are recorded and not held to it. Two figures miss:
+Every bit is right, every wake-up takes 2.04 us, and the stage-2 gates and source stay above vss
+at every crossing. Active power is a row at typical only, so the figures at 1.32 V are recorded
+and not held to it. The noise at ff with 1.08 V misses the row, with the partition noise of the
+two stage-1 fires (76.0 uV) and the later stages (73.8 uV) the largest parts. Stage 1's kick
+follows the pull-up lift of its gates from vdd, which is smallest at low supply, and the gain from
+the input to stage 2's gates is 2.4 there. The miss is listed in signoff/pending (noise_ff_low).
 
-- The noise at ff with 1.08 V, 117.4 uVrms, with the partition noise of the two stage-1 fires
-  (80.2 uV) and the later stages (74.0 uV) the largest parts. Stage 1's kick follows the pull-up
-  lift of its gates from vdd, which is smallest at low supply, and the gain from the input to stage
-  2's gates is 2.8 there. The miss is listed in signoff/pending (noise_ff_low).
-- The stage-2 source is kicked 17 and 52 mV below vss at the two fast crossings, as at ff (listed
-  as stage2_low_ff).
-
-The double-fire design before the cascodes read 118.1 uVrms at ff with 1.08 V, and its channel and
-wake-up runs at the crossings did not complete. Before the double fire every row held at every
+The cascoded design before the narrow cascodes and the park level read 117.4 uVrms at ff with
+1.08 V, stage2_low_v of -0.017 and -0.052 V at the two fast crossings and every other figure
+within its row. The double-fire design before the cascodes read 118.1 uVrms there, and its channel
+and wake-up runs at the crossings did not complete. Before the double fire every row held at every
 crossing (noise 99.0, 65.7, 77.6 and 83.2 uVrms, power-down 15.0, 0.80, 0.68 and 17.7 nA, wake-up
 2.04 us, no bit wrong). The first of those runs found the wake-up missed at ff with 1.08 V and at ff
 with wcs passives (7.26 us), which the power-down clamp of the sink's held gates mended
@@ -252,11 +252,15 @@ with wcs passives (7.26 us), which the power-down clamp of the sink's held gates
 Offset and ripple
 -----------------
 
-`signoff sim -j 5 bench/mc.toml offset --corner tt,ss,ff` on the cascoded design took 56 minutes
-beside the corner crossings (three runs) and about 280 CPU-minutes. Every ngspice run completed.
-Mean plus three sigma: 286 uV at tt, 369 at ss and 524 at ff (sigma 88, 116 and 161 uV); the
-samples, their split by stage at ff and the first run of the repair are in doc/failures.rst (fifth
-attempt). The ripple bench was not run on this design.
+`signoff sim -j 4 bench/mc.toml offset --corner tt,ss,ff` on the design with the narrow stage-1
+cascodes and the park level (commit f1acea9) took 58 minutes beside the corner crossings (four
+runs) and about 280 CPU-minutes. Every ngspice run completed. Mean plus three sigma: 285 uV at tt,
+449 at ss and 575 at ff (sigma 86, 129 and 181 uV); the samples and their split by stage at ff are
+in doc/failures.rst (fifth attempt). The ripple bench was not run on this design.
+
+The run before, on the cascoded design with 1u/0.13u cascodes and the earlier park, took 56
+minutes with -j 5 beside the corner crossings and read 286, 369 and 524 uV (sigma 88, 116 and
+161 uV).
 
 Double fire before the cascodes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

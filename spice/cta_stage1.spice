@@ -6,9 +6,9 @@ xm2 dn gn s vss sg13_lv_nmos w=8u l=0.5u
 
 * CASCODES
 * Each holds its transfer device's drain near vcas less a threshold, so both fires see the same
-* drain voltage whatever fire 1 left on the outputs. Gate area as small as 1u/0.13u, because
-* vcas waits at vdd in power-down with the channel near vss, and the gate oxide then leaks about
-* 4 nA per um2 at ff and 85 C. At W/L 0.5 its Vgs holds the drains lower early in each fire, and
+* drain voltage whatever fire 1 left on the outputs. Small, because vcas waits at vdd in
+* power-down with the channel near vss, and each cascode's gate then leaks 0.77 nA at ff and
+* 85 C (0.30 nA for 1u/0.13u). At W/L 0.5 its Vgs holds the drains lower early in each fire, and
 * the two fires then agree within 1 % at tt, ss and ff (1.2 and 1.8 % at tt and ff with 1u/0.13u),
 * for about 10 % less stage-1 gain at ff.
 xmc1 cp vcas dp vss sg13_lv_nmos w=0.25u l=0.5u

@@ -15,8 +15,11 @@ fires and whatever stage 1 adds by itself (the rest of its stored threshold, its
 last conversion, the kT/C of its gate reset) cancels. Both fires must convert that stored
 difference alike, so each stage-1 transfer device has an NMOS cascode, whose gate (vcas) comes
 from two long NMOS diodes fed from a mirror of ibias. The drains then sit at the same voltage in
-both fires whatever fire 1 left on the outputs. Stage 2 ends its diode reset above 5 UT of Vgs at
-every corner, so it stores its whole threshold difference. A cascoded NMOS sink biases the pixel
+both fires whatever fire 1 left on the outputs. Stages 2 to 4 park their shared sources a PMOS
+threshold above vpark while their gates are reset. vpark, from a second small bias block, sits a
+PMOS and three NMOS Vgs below vdd, so the gates reset higher at ff and at high supply, where the
+stage before drops its outputs furthest. Stage 2 ends its diode reset above 5 UT of Vgs at every
+corner, so it stores its whole threshold difference. A cascoded NMOS sink biases the pixel
 source follower. Its output gates are held from the stage-1 diode opening until that diode closes
 again, so the noise of its reference side drops out of the two fires. A SystemVerilog sequencer
 makes the phases from the row clock.
@@ -39,7 +42,7 @@ makes the phases from the row clock.
 | vdd, vss | supply | 1.2 V, shared by the analog blocks, the phase drivers and the sequencer |
 | col | inout | column line, 0.3 to 1.0 V; the sink pulls 2 uA from it |
 | ref | in | reference column; it must have the source impedance of col (a dark column with its own 2 uA sink) |
-| ibias | in | 1 uA into the sink's diode, which also sets the cascode bias (about 40 nA from vdd at tt); disconnected in power-down, so a bias source left on carries no current |
+| ibias | in | 1 uA into the sink's diode, which also sets the cascode bias (about 40 nA from vdd at tt) and the park level (about 13 nA); disconnected in power-down, so a bias source left on carries no current |
 | clk | in | row clock, 32 cycles a conversion (24.576 MHz at 768 kS/s) |
 | rst_n | in | sequencer reset, asynchronous assert, synchronous release |
 | pd | in | power-down, active high, takes effect without a clock edge |
@@ -58,14 +61,14 @@ is drawn or extracted yet.
 |---|---|---|---|---|---|
 | function_tt, bits wrong of 100 | 0 | 0 | | | met |
 | decisions, bits wrong of 100 | 0 | 0 | 0 | 0 | met |
-| active_power | 3 uW at tt | 2.89 uW | (1.87) | (4.04) | met |
-| powerdown, vdd + ibias + col + ref | 20 nA | 1.95 nA | 1.44 nA | 16.6 nA | met |
+| active_power | 3 uW at tt | 2.88 uW | (1.86) | (4.01) | met |
+| powerdown, vdd + ibias + col + ref | 20 nA | 2.33 nA | 1.67 nA | 19.1 nA | met |
 | wakeup, worst of eight releases | 2.6 us | 2.04 us | 2.04 us | 2.04 us | met |
-| noise of the channel, estimate | 100 uVrms | 78.6 | 93.8 | 93.0 | met |
+| noise of the channel, estimate | 100 uVrms | 79.5 | 95.5 | 88.6 | met |
 | offset, mean + 3 sigma of 20 samples | 150 uV | 286 | 369 | 524 | missed, open (make mc) |
 | ripple, worst of 10 samples | 100 uV | | | | open, not run on this design (make mc) |
 | decisions at 1.3 MS/s (stretch) | 0 | | | | stretch, not run on this design |
-| noise of the channel (stretch) | 75 uVrms | 78.6 | 93.8 | 93.0 | stretch, missed |
+| noise of the channel (stretch) | 75 uVrms | 79.5 | 95.5 | 88.6 | stretch, missed |
 | model, sequencer bench and flow | | | | | not built yet |
 
 The offset samples have a sigma of 88, 116 and 161 uV at tt, ss and ff, against 145, 147 and
@@ -86,13 +89,14 @@ pixel's follower is not part of the channel and is printed apart by the same ben
 
 | Noise (uVrms, schematic, last CI run) | tt | ss | ff |
 |---|---|---|---|
-| channel (the row) | 78.6 | 93.8 | 93.0 |
-| bench pixel follower | 100.5 | 96.8 | 120.9 |
-| total at the input | 127.5 | 134.8 | 152.5 |
+| channel (the row) | 79.5 | 95.5 | 88.6 |
+| bench pixel follower | 100.4 | 96.8 | 120.8 |
+| total at the input | 128.1 | 135.9 | 149.9 |
 
-Stage 2 now fires in moderate inversion, where the bench's partition term reads low. With the
+Stage 2 fires in moderate inversion, where the bench's partition term reads low. With the
 stage-2 partition term scaled by hand by the factor of the design review (1.31, finding 47), the
-row would read 98.3 uVrms at ss and 99.3 at ff, inside the row by less than 2 uVrms.
+row would read 82.6, 100.1 and 92.7 uVrms at tt, ss and ff, just over the row at ss. The narrow
+stage-1 cascodes that match the two fires cost about 4 % of stage-1 gain at ss and 10 % at ff.
 At the crossing of ff with 1.08 V and 85 C, outside CI, the channel's noise is 117.4 uVrms, over
 the row, and listed in signoff/pending (doc/runtime.rst, corner crossings).
 
@@ -105,24 +109,23 @@ latch-input common mode and the gain of each stage, taken between a 0.7 and a 0.
 
 | Figure (last CI run) | tt | ss | ff |
 |---|---|---|---|
-| event_shift_uv | 28.0 uV | 6.8 uV | 53.2 uV |
-| stage2_low_v | 0.006 V | 0.184 V | -0.096 V |
-| cm_latch_v (lowest of 100) | 0.77 V | 0.66 V | 0.81 V |
-| stage gains 1 to 4 | 3.4, 7.4, 8.8, 6.7 | 2.3, 7.3, 8.5, 6.9 | 3.9, 4.8, 8.8, 3.3 |
+| event_shift_uv | 18.9 uV | 4.4 uV | 22.8 uV |
+| stage2_low_v | 0.032 V | 0.205 V | 0.032 V |
+| cm_latch_v (lowest of 100) | 0.75 V | 0.65 V | 0.74 V |
+| stage gains 1 to 4 | 3.2, 7.4, 8.9, 6.8 | 2.2, 7.3, 8.5, 7.0 | 3.3, 7.0, 8.7, 7.0 |
 
 Before the cascodes the shift was 144 uV at tt and 238 uV at ff, and the step after the event read
-0 at ff. The two stage-1 fires now convert a stored difference within 0.5 % of each other at ss,
-1.2 % at tt and 1.9 % at ff (doc/failures.rst). At ff the stage-2 source is kicked below vss,
-while its gates stay above it (signoff/pending, stage2_low_ff).
+0 at ff. The two stage-1 fires now convert a stored difference within 0.90 % of each other at tt,
+0.52 % at ss and 0.66 % at ff, with up to 10 mV left on the outputs by the first (doc/failures.rst).
+The stage-3 and stage-4 sources are still kicked below vss at the edge of their kicks, for under
+half a cycle (design review, finding 46).
 
 Stage 1's gain follows its kick, which is the level that its floating source reaches in the
 diode settle, and so the pull-up lift of its gates from vdd. It is lowest at ss and highest at
-ff. We kept that kick. Each fire moves about a third more charge at ff than at tt (0.78 against
+ff. We kept that kick. Each fire moves about a third more charge at ff than at tt (0.77 against
 0.57 pC in the noise bench), which the noise row at 85 C needs, and the power row allows no more
-charge at tt, so a kick held constant over supply and corner would miss one of the two. Stage 2
-instead resets its gates high enough that they stay above vss through both fires' drop at ff. Its
-source is still kicked below vss there, and the channel bench prints the lowest stage-2 gate or
-source level in stage 2's window (stage2_low_v).
+charge at tt, so a kick held constant over supply and corner would miss one of the two. Stages 2
+to 4 instead reset their gates from the park level, which rises with that drop.
 
 Open items, with their reasons, are listed in `signoff/pending`, and the design failures met so
 far in `doc/failures.rst`.
