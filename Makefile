@@ -28,9 +28,13 @@ mc: build
 	signoff sim -j $(JOBS) bench/mc.toml offset ripple --corner $(CORNER)
 
 # CI
-# pytest runs beside signoff, because the channel bench alone sets CI's wall time.
+# pytest runs beside signoff, because the channel bench alone sets CI's wall time. On a large
+# machine signoff leaves two cores free: with every core busy each ngspice run took up to a fifth
+# longer, in CPU time as well as wall time.
+SIGNOFF_JOBS := $(shell if [ $(JOBS) -gt 4 ]; then echo $$(($(JOBS) - 2)); else echo $(JOBS); fi)
+
 check: build
-	$(MAKE) -j2 --output-sync=target test signoff
+	$(MAKE) -j2 --output-sync=target test signoff JOBS=$(SIGNOFF_JOBS)
 
 test:
 	python3 -m pytest -q -p no:cacheprovider tests

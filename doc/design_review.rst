@@ -489,7 +489,8 @@ cascade or bias block was simulated in the review. The fix column says what the 
        version stored 70.5 % of it at ff and 81.1 % at tt with 0.8 pF coupling capacitors, against
        95.0 and 94.8 % with the earlier park. vpark is now three NMOS Vgs and a PMOS Vgs below
        vdd, and the coupling capacitors stay at 0.4 pF, which stores 92.6 and 94.5 % (doc/failures.rst).
-       A stronger pull-up stores more but costs about 0.1 uW at tt.
+       A stronger pull-up stores more but costs about 0.1 uW at tt. The make mc split at ff puts
+       102 uV sigma in stage 2 against 63 uV before, so the finding is not closed.
      - scratch fire deck with a planted threshold difference; offset bench by make mc
    * - 50
      - Stages 3 and 4 reset from vpark, which is 0.2 V lower at ff with 1.08 V than at ff, so their

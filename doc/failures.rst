@@ -845,9 +845,11 @@ and ff, because the kT/C of the stage-2 gate reset is the largest later term at 
 fraction costs gate charge in proportion to the gate capacitance, and a stronger pull-up costs
 about 0.1 uW at tt, which the power row does not have.
 
-Fix: vpark is three NMOS thresholds below vdd less a PMOS, the coupling capacitors stay at 0.4 pF
-and the pull-up at 0.15u/2u. Stage 2 stores about as much as with the earlier park at ff and tt,
-and its gain at ff is higher, so what it leaves at the input is about the same.
+Fix, in part: vpark is three NMOS thresholds below vdd less a PMOS, the coupling capacitors stay at
+0.4 pF and the pull-up at 0.15u/2u. With the planted difference stage 2 stores 92.6 and 94.5 % at
+ff and tt, against 95.0 and 94.8 % with the earlier park. The offset split at ff still puts 102 uV
+sigma in stage 2 against 63 uV before (fifth attempt, above), so the planted 2 mV does not show
+all that the park changed for stage 2, and the stored fraction stays open.
 
 Wake-up at the fast crossings with the sink hold
 ------------------------------------------------

@@ -19,10 +19,11 @@ both fires whatever fire 1 left on the outputs. Stages 2 to 4 park their shared 
 threshold above vpark while their gates are reset. vpark, from a second small bias block, sits a
 PMOS and three NMOS Vgs below vdd, so the gates reset higher at ff and at high supply, where the
 stage before drops its outputs furthest. Stage 2 ends its diode reset above 5 UT of Vgs at every
-corner, so it stores its whole threshold difference. A cascoded NMOS sink biases the pixel
-source follower. Its output gates are held from the stage-1 diode opening until that diode closes
-again, so the noise of its reference side drops out of the two fires. A SystemVerilog sequencer
-makes the phases from the row clock.
+corner, out of triode. In a scratch run it stored 92.6 % (ff) and 94.5 % (tt) of a threshold
+difference planted on it. A cascoded NMOS sink biases the pixel source follower. Its output gates
+are held from the stage-1 diode opening until that diode closes again, so the noise of its
+reference side drops out of the two fires. A SystemVerilog sequencer makes the phases from the row
+clock.
 
 ```
  pixel (bench)        +------------------------------ poira_column --------------------------------+
@@ -65,17 +66,19 @@ is drawn or extracted yet.
 | powerdown, vdd + ibias + col + ref | 20 nA | 2.33 nA | 1.67 nA | 19.1 nA | met |
 | wakeup, worst of eight releases | 2.6 us | 2.04 us | 2.04 us | 2.04 us | met |
 | noise of the channel, estimate | 100 uVrms | 79.5 | 95.5 | 88.6 | met |
-| offset, mean + 3 sigma of 20 samples | 150 uV | 286 | 369 | 524 | missed, open (make mc) |
+| offset, mean + 3 sigma of 20 samples | 150 uV | 285 | 449 | 575 | missed, open (make mc) |
 | ripple, worst of 10 samples | 100 uV | | | | open, not run on this design (make mc) |
 | decisions at 1.3 MS/s (stretch) | 0 | | | | stretch, not run on this design |
 | noise of the channel (stretch) | 75 uVrms | 79.5 | 95.5 | 88.6 | stretch, missed |
 | model, sequencer bench and flow | | | | | not built yet |
 
-The offset samples have a sigma of 88, 116 and 161 uV at tt, ss and ff, against 145, 147 and
-223 uV before the cascodes. Five recorded attempts and the split by stage are in doc/failures.rst.
-At ff the load capacitors' mismatch times the two fires' common-mode drop gives about 63 uV sigma
-by hand, so the double fire cannot meet the row there with 1.5 pF loads, and stages 3 and 4 with
-the latch now give as much as stage 2.
+The offset samples have a sigma of 86, 129 and 181 uV at tt, ss and ff. The design before the
+narrow cascodes and the park level read 88, 116 and 161 uV, its best figures at ss and ff, and the
+double fire before the cascodes 145, 147 and 223 uV. Five recorded attempts and the split by stage
+are in doc/failures.rst. At ff the split puts 133 uV sigma in stage 1 with the column, 102 in stage
+2, 46 in stage 3 and 14 in stage 4 with the latch. The load capacitors' mismatch times the two
+fires' common-mode drop gives about 63 uV sigma at ff by hand, so the double fire cannot meet the
+row there with 1.5 pF loads.
 
 The ripple bench was last run on the double-fire design before the cascodes (worst samples 76.8,
 92.6 and 89.9 uV at tt, ss and ff, read inside the latch-input chords; doc/runtime.rst), and the
