@@ -29,8 +29,7 @@ mc: build
 
 # CI
 # pytest runs beside signoff, because the channel bench alone sets CI's wall time. On a large
-# machine signoff leaves two cores free: with every core busy each ngspice run took up to a fifth
-# longer, in CPU time as well as wall time.
+# machine signoff leaves two cores to pytest.
 SIGNOFF_JOBS := $(shell if [ $(JOBS) -gt 4 ]; then echo $$(($(JOBS) - 2)); else echo $(JOBS); fi)
 
 check: build

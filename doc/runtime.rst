@@ -12,11 +12,12 @@ each on a machine with 8 cores, which is close to their CPU time.
 CI
 --
 
-The last CI run, `.ci/run` on a clean clone of the cascoded design (commit 17bd7a6) with an empty
-HOME and nothing else running, took 30 minutes 7 seconds on 8 cores and 142.4 CPU-minutes (user
-and system time of the whole run, with the build and 117 pytest cases in about 4 minutes). Its
-last line was SIGNOFF OPEN, with spec 6 of 14 items and the planted fault passed. The seconds of
-each ngspice run, from the run folders:
+The last CI run, `.ci/run` on a clean clone of the design with the narrow stage-1 cascodes and the
+park level of stages 2 to 4 (commit 90991d7) with an empty HOME and nothing else running, took 28
+minutes 49 seconds on 8 cores and 155.7 CPU-minutes (user and system time of the whole run, with
+the build and 117 pytest cases beside signoff, pytest in 238 s). Its last line was SIGNOFF OPEN,
+with spec 6 of 14 items and the planted fault passed. signoff ran with -j 6, two cores left to
+pytest. The seconds of each ngspice run, from the run folders:
 
 .. list-table::
    :header-rows: 1
@@ -26,25 +27,31 @@ each ngspice run, from the run folders:
      - ss
      - ff
    * - channel (105 conversions)
-     - 1467
-     - 1466
-     - 1484
+     - 1619
+     - 1570
+     - 1573
    * - wakeup (eight releases)
-     - 1013
-     - 1019
-     - 994
+     - 1129
+     - 1197
+     - 1152
    * - noise
-     - 135
-     - 142
-     - 135
+     - 151
+     - 148
+     - 148
    * - powerdown
      - 74
-     - 71
-     - 72
+     - 77
+     - 69
 
-That is 7 seconds over the aim of 30 minutes on 8 cores, and within the 150 CPU-minutes. The
-channel bench sets the wall time: it starts after the build and pytest and runs for about 25
-minutes.
+That is within the 30 minutes on 8 cores and 5.7 CPU-minutes over the budget of 150. The CI run
+before it, on commit 4a38288 (the same circuits) with signoff at -j 8 and pytest beside it, took
+29 minutes 52 seconds and 155.9 CPU-minutes, with the channel runs at 1646 to 1654 s, so leaving
+two cores free shortened the wall time and not the CPU time. On scratch copies on this machine the
+channel bench at tt ran 1348 to 1380 s for earlier steps of this change and 1519 s for the final
+circuits with every core busy, against 1467 s in the CI run of the
+cascoded design (commit 17bd7a6, 30 minutes 7 seconds, 142.4 CPU-minutes, pytest before signoff).
+We did not find what takes the CI runs longer, and the budget is missed on this machine until the
+benches' cost comes down.
 
 Earlier runs
 ~~~~~~~~~~~~
