@@ -755,8 +755,8 @@ doubled.
 
 Fix: each park is a short PMOS switch in series with a PMOS whose gate is a static level, vpark,
 from a new bias block (park_bias). vpark sits a PMOS and three NMOS Vgs below vdd on a 13 nA
-mirror of ibias, so it rises at ff and at high supply and rests near vss at ss and at low supply,
-where the parks are what they were. A first version with two NMOS diodes put vpark at 0.57 V at
+mirror of ibias, so it rises at ff and at high supply and rests near vss at ss with 1.08 V,
+where the parks are what they were (vpark itself was not printed by any run). A first version with two NMOS diodes put vpark at 0.57 V at
 ff and lost part of the reset (next entry but one). With three, the lowest stage-2 gate or source
 level in stage 2's window is 0.032, 0.205 and 0.032 V at tt, ss and ff (channel bench), and stage
 2's gain at ff is 7.0 against 5.0 with the earlier park. The stage-3 and stage-4 sources are still

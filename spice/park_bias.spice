@@ -3,8 +3,8 @@
 * LEVEL STACK
 * vpark sits a PMOS and three NMOS gate-source voltages below vdd. The park devices of stages 2 to
 * 4 hold their sources one PMOS threshold above vpark, so each stage resets its gates higher at ff
-* and at high supply, where the stage before drops its outputs furthest. At ss, and at ff with
-* 1.08 V, the stack runs out of headroom and vpark rests near vss. A higher vpark leaves too little
+* and at high supply, where the stage before drops its outputs furthest. At ss with 1.08 V the
+* stack runs out of headroom and vpark rests near vss. A higher vpark leaves too little
 * room above the reset level for the gate pre-reset, and the reset then stores less of the pair's
 * threshold difference.
 xm1 stack_top en_b header_mid1 vdd sg13_lv_pmos w=0.3u l=0.13u $ header, three in series, cuts the stack in power-down
