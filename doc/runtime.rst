@@ -12,7 +12,13 @@ each on a machine with 8 cores, which is close to their CPU time.
 CI
 --
 
-The last CI run, `.ci/run` on a clean clone of the design with the narrow stage-1 cascodes and the
+The last CI run, `bash .ci/run` in a sibling clone ../ci-check of commit b804a26 (the same circuits
+and Makefile as below, with ../shared resolving) and an empty HOME, took 22 minutes 27 seconds on 8
+cores and 119.8 CPU-minutes, exit 0. Its last lines were LOCK PASS (2 of 2), spec OPEN (6 of 14),
+faults PASS (1 of 1) and SIGNOFF OPEN. It is within both budgets, while the two runs below, on the
+same circuits a little earlier, were over 150 CPU-minutes; the machine's speed moved between them.
+
+The CI run before, `.ci/run` on a clean clone of the design with the narrow stage-1 cascodes and the
 park level of stages 2 to 4 (commit 90991d7) with an empty HOME and nothing else running, took 28
 minutes 49 seconds on 8 cores and 155.7 CPU-minutes (user and system time of the whole run, with
 the build and 117 pytest cases beside signoff, pytest in 238 s). Its last line was SIGNOFF OPEN,
