@@ -16,6 +16,7 @@ module bench_ctl (
   localparam logic [2:0] MODE_WAKE    = 3'd3;
   localparam logic [2:0] MODE_SEARCH  = 3'd4;  // ripple by full search
   localparam logic [2:0] MODE_RANDOM  = 3'd5;
+  localparam logic [2:0] MODE_UNRESET = 3'd6;  // wake-up pattern, pixel left unreset while powered down
 
   // CONVERSION KINDS
   localparam logic [3:0] KIND_IDLE   = 4'd0;  // warm-up, and every conversion after done
@@ -76,12 +77,15 @@ module bench_ctl (
   logic       locked, locked_next;
   logic [4:0] cycle, cycle_next;
   logic       sync_lost;
+  logic       wake;
+  assign wake        = mode inside {MODE_WAKE, MODE_UNRESET};
   assign cycle_next  = sync ? 5'd1 : cycle + 5'd1;
   assign locked_next = (locked && !sync_lost) | sync;
 
-  // In the wake-up pattern a missing sync means the channel was powered down. The lock is then
-  // dropped, so the pixel is held in reset and the next sync restarts the timing as after rst_n.
-  assign sync_lost = mode == MODE_WAKE && locked && cycle == 5'd0 && !sync;
+  // In the wake-up patterns a missing sync means the channel was powered down. The lock is then
+  // dropped, so the pixel is held in reset (or, in the unreset pattern, left as it is) and the
+  // next sync restarts the timing as after rst_n.
+  assign sync_lost = wake && locked && cycle == 5'd0 && !sync;
 
   // dout of a conversion changes at the end of its cycle 30 and holds until the end of cycle 30
   // of the next one. It is therefore read on the edge that closes cycle 31, where it belongs to
@@ -136,8 +140,9 @@ module bench_ctl (
     return index[0] ? LOW_UV : HIGH_UV;
   endfunction
 
+  // The unreset wake-up pattern starts on the other step.
   function automatic logic signed [15:0] wake_amp(input logic [7:0] index);
-    return index[0] ? LOW_UV : HIGH_UV;
+    return index[0] ^ (mode == MODE_UNRESET) ? LOW_UV : HIGH_UV;
   endfunction
 
   initial begin
@@ -171,7 +176,7 @@ module bench_ctl (
   always_ff @(posedge clk) begin
     cycle   <= cycle_next;
     locked  <= locked_next;
-    pix_rst <= !locked_next || cycle_next == 5'd19 || cycle_next == 5'd20;
+    pix_rst <= locked_next ? cycle_next == 5'd19 || cycle_next == 5'd20 : mode != MODE_UNRESET;
     pix_tx  <= locked_next && cycle_next == 5'd12;
     ref_win <= locked_next && cycle_next >= 5'd12 && cycle_next <= 5'd18;
   end
@@ -180,13 +185,13 @@ module bench_ctl (
   always_ff @(posedge clk) begin
     if (!locked) begin
       case (mode)
-        MODE_WAKE:    col_amp <= wake_amp(conv);
+        MODE_WAKE, MODE_UNRESET: col_amp <= wake_amp(conv);
         MODE_CHANNEL: col_amp <= pattern_amp(8'd0);
         MODE_RANDOM:  col_amp <= 16'sd0;
         default:      col_amp <= REF_UV;
       endcase
 
-    end else if (boundary && mode == MODE_WAKE) begin
+    end else if (boundary && wake) begin
       // WAKE-UP PATTERN
       // conv counts every conversion whose sync was seen, including one cut short by pd.
       conv    <= conv + 8'd1;

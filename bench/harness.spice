@@ -1,7 +1,8 @@
 * START
 * The benches start their transient from zero with uic and rst_n asserted, because the DC
 * operating point of the whole channel does not converge for every mismatch sample. The wake-up
-* stretch and the warm-up conversions settle the channel.
+* stretch and the warm-up conversions settle the channel. The wake-up bench, which runs no
+* mismatch sample, starts from the DC operating point of a long reset or power-down instead.
 
 * SUPPLIES
 * The pixel array, the reference column and the bias source have their own
@@ -32,15 +33,16 @@ vcol_meter col_line col 0
 
 * REFERENCE COLUMN
 * A dark column with its own pixel and its own column sink drives ref, so ref has
-* the source impedance of col. Its sink follows the channel's own sink enable and
-* hold, as a column of the same array would.
+* the source impedance of col. Its sink follows the channel's own sink enable, hold
+* and lift, as a column of the same array would.
 bref_amp ref_amp 0 v = 1e-6*v(ref_uv)
 xref_pixel ref_line array 0 st0_a st2_a ref_amp pixel
 xref_bias ref_ibias array 0 bias_source
 bref_on ref_on 0 v = v(xdut.sink_p)
 bref_off ref_off 0 v = vdd - v(ref_on)
 bref_hold ref_hold 0 v = v(xdut.dio1_p)
-xref_sink ref_ibias ref_line ref_on ref_off ref_hold array 0 column_sink
+bref_lift ref_lift 0 v = v(xdut.pup1_p)
+xref_sink ref_ibias ref_line ref_on ref_off ref_hold ref_lift array 0 column_sink
 vref_meter ref_line ref 0
 
 * CHANNEL

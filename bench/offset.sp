@@ -16,7 +16,7 @@ vpd pd 0 0
 .save v(sync) v(st3_a) v(result_uv) v(at_edge)
 
 .control
-tran 10n 21.5u uic
+tran 10n 22u uic
 .endc
 
 .include offset_score.spice

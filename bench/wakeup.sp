@@ -1,20 +1,31 @@
-Poira wake-up: first correct bit after pd falls at four clk phases
+Poira wake-up: first correct bit after a long reset, a settled power-down and pd pulses
 .include ../spice/cta_cascade.spice
 .include ../spice/poira_column.spice
 .include pixel.spice
 .include bias_source.spice
-.param tclk=40.69n mode_sel=3 t_release=200n t_clk_stop=1
+
+* START
+* The run starts from the DC operating point of a long reset (start 0, pd low) or of a long
+* power-down (starts 1 and 2, pd high), where the stage-1 gates have leaked to vss. Both floating
+* diffusions are held at their reset level while it is found, so each column sits where its
+* follower takes it with the sink off. Start 0 releases rst_n and then pulses pd eight times.
+* Starts 1 and 2 release pd once, with the pixels held in reset until the first sync (start 1) or
+* left unreset until the first conversion resets them (start 2, bench controller mode 6).
+* bench/wakeup_starts.sh reruns the deck from starts 1 and 2.
+.param start=0
+.param tclk=40.69n mode_sel={start > 1.5 ? 6 : 3} t_release={start > 0.5 ? 0.5n : 200n} t_clk_stop=1
 .include harness.spice
+.ic v(xpixel.fd)={vdd} v(xref_pixel.fd)={vdd}
 
 * SCHEDULE
 * Times count clk rising edges from the first one, taken at mid-swing. A release seen at edge n
-* brings sync after edge n+18. pd rises in cycle 31 of conversion 4, after its bit is read and
+* brings sync after edge n+27. pd rises in cycle 31 of conversion 4, after its bit is read and
 * before the bench counts the boundary, so 5 conversions pass between releases and each release
-* starts on the other step. rst_n is seen at edge 5, so that cycle starts at edge 182 in the
-* warm-up and at edge 178 after a release. A release at phase 0 may be seen one edge early,
-* which moves pd into cycle 0 of conversion 5 and counts the same.
+* starts on the other step. rst_n is seen at edge 5, so that cycle starts at edge 191 after the
+* reset and at edge 187 after a release. A release at phase 0 may be seen one edge early, which
+* moves pd into cycle 0 of conversion 5 and counts the same.
 .param t_off=20u
-.param t_edge={tclk/2+0.5n} n_warm=182 n_run=178 n_off={floor(t_off/tclk+1.75)} n_case={n_run+n_off}
+.param t_edge={tclk/2+0.5n} n_warm=191 n_run=187 n_off={floor(t_off/tclk+1.75)} n_case={n_run+n_off}
 .param t_rise0={t_edge+(n_warm+0.75)*tclk}
 .param n_fall1={n_warm+n_off}
 .param t_fall1={t_edge+(n_fall1+0*n_case+0.00)*tclk} t_rise1={t_edge+(n_fall1+0*n_case+n_run+0.75)*tclk}
@@ -25,9 +36,16 @@ Poira wake-up: first correct bit after pd falls at four clk phases
 .param t_fall6={t_edge+(n_fall1+5*n_case+0.50)*tclk} t_rise6={t_edge+(n_fall1+5*n_case+n_run+0.75)*tclk}
 .param t_fall7={t_edge+(n_fall1+6*n_case+0.75)*tclk} t_rise7={t_edge+(n_fall1+6*n_case+n_run+0.75)*tclk}
 .param t_fall8={t_edge+(n_fall1+7*n_case+0.75)*tclk} t_rise8={t_edge+(n_fall1+7*n_case+n_run+0.75)*tclk}
+
+* Starts 1 and 2 release pd 0.1 and 0.6 of a cycle after edge 4, and score five conversions.
+.param t_settled={t_edge+(start > 1.5 ? 4.6 : 4.1)*tclk}
+
+.csparam start={start}
 .csparam tclk={tclk}
 .csparam vdd={vdd}
-.csparam t_stop={t_rise8+2*tclk}
+.csparam t_release={t_release}
+.csparam t_settled={t_settled}
+.csparam t_stop={start > 0.5 ? t_settled+200*tclk : t_rise8+2*tclk}
 .csparam t_fall1={t_fall1}
 .csparam t_fall2={t_fall2}
 .csparam t_fall3={t_fall3}
@@ -42,7 +60,7 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 
 * POWER-DOWN PULSES
-vpd pd 0 pwl(0 0 {t_rise0-0.5n} 0 {t_rise0+0.5n} {vdd}
+vpd_pulses pd_pulses 0 pwl(0 0 {t_rise0-0.5n} 0 {t_rise0+0.5n} {vdd}
 + {t_fall1-0.5n} {vdd} {t_fall1+0.5n} 0 {t_rise1-0.5n} 0 {t_rise1+0.5n} {vdd}
 + {t_fall2-0.5n} {vdd} {t_fall2+0.5n} 0 {t_rise2-0.5n} 0 {t_rise2+0.5n} {vdd}
 + {t_fall3-0.5n} {vdd} {t_fall3+0.5n} 0 {t_rise3-0.5n} 0 {t_rise3+0.5n} {vdd}
@@ -51,27 +69,45 @@ vpd pd 0 pwl(0 0 {t_rise0-0.5n} 0 {t_rise0+0.5n} {vdd}
 + {t_fall6-0.5n} {vdd} {t_fall6+0.5n} 0 {t_rise6-0.5n} 0 {t_rise6+0.5n} {vdd}
 + {t_fall7-0.5n} {vdd} {t_fall7+0.5n} 0 {t_rise7-0.5n} 0 {t_rise7+0.5n} {vdd}
 + {t_fall8-0.5n} {vdd} {t_fall8+0.5n} 0)
+vpd_settled pd_settled 0 pwl(0 {vdd} {t_settled-0.5n} {vdd} {t_settled+0.5n} 0)
+bpd pd 0 v = {start} > 0.5 ? v(pd_settled) : v(pd_pulses)
 
 .save v(pd) v(sync) v(dout) v(col_uv) v(col) v(ref) v(xdut.g1p) v(xdut.g1n)
 .save v(xdut.outp) v(xdut.outn) v(xdut.xcascade.xs1.s) v(xdut.decision)
 
 .control
-tran 10n $&t_stop uic
+tran 10n $&t_stop
 let half = vdd/2
-let phases = 0*vector(8)
-let phases[2] = 0.25
-let phases[3] = 0.25
-let phases[4] = 0.5
-let phases[5] = 0.5
-let phases[6] = 0.75
-let phases[7] = 0.75
 let wake_us = 0
+if start eq 0
+  let cases = 9
+else
+  let cases = 1
+end
 
 * Comparisons are written gt, lt and eq because > and < redirect output in a let, and the
 * case lines are echoed unquoted because a quoted word list keeps its quotes.
-let case = 1
-while case le 8
-  let t_fall = t_fall$&case
+let case = 0
+while case lt cases
+
+  * RELEASE
+  if start eq 0 and case eq 0
+    let t_fall = t_release
+    set release = "rst_n after a long reset"
+  end
+  if start eq 0 and case gt 0
+    let t_fall = t_fall$&case
+    let phase = 0.25*floor((case - 1)/2)
+    set release = "pd after 20 us, $&phase tclk after a clk edge"
+  end
+  if start eq 1
+    let t_fall = t_settled
+    set release = "pd after a long power-down, pixels held in reset"
+  end
+  if start eq 2
+    let t_fall = t_settled
+    set release = "pd after a long power-down, pixels unreset"
+  end
   let sync_times = 0*vector(5)
   let correct = 0*vector(5)
   set bits = ( )
@@ -130,8 +166,7 @@ while case le 8
   if wake_case_us gt wake_us
     let wake_us = wake_case_us
   end
-  let phase = phases[case - 1]
-  echo case $&case: release $&phase tclk after a clk edge / steps $order / bits $bits / $result / wake $&wake_case_us us
+  echo start $&start case $&case: $release / steps $order / bits $bits / $result / wake $&wake_case_us us
   let case = case + 1
 end
 

@@ -889,6 +889,44 @@ Gear integration misreads bits
 With method = gear the 12-conversion run at tt read the last four 300 uV steps as 1 and took
 twice the iterations of the trapezoidal rule (scratch run). The trapezoidal rule stays.
 
+First conversions wrong after a long power-down
+-----------------------------------------------
+
+In power-down and in reset every switch on the stage-1 gates is off, and the gates leak to vss
+(about 1 mV above it at the DC operating point), while the column rises to where its follower
+takes it with the sink off (0.99 V at tt with the diffusion at its reset level). The wake-up
+stretch gave the gates one pull-up cycle, and the diode settle can only bring them down to their
+transfer point. At tt they sat at -0.125 V before the first fire of conversion 0 and rose by about
+0.1 V a conversion, so stage 1 had almost no gain for four conversions, and conversion 1 read its
+300 uV step as 1 with valid high (scratch deck started from the DC operating point with pd high,
+main at 581dd5b). The benches had missed it because each started from zero or held pd for 20 us.
+
+The input capacitor is what makes it slow. To bring the gates back to their operating level
+against the column, about 2.7 pC must flow into each gate node, and the same charge lifts the
+column, which only the 2 uA sink can pull down again (about 1.3 us). We tried three fixes, each on
+scratch decks of the whole channel started from the DC operating point of a long power-down:
+
+- A clamp ahead of the old stretch, six cycles with the pull-up, equaliser and diode on and the
+  source at vss. The pull-up lifted the column by 0.18 V along with the gates. Conversion 1 still
+  read wrong at tt, and conversions 1 and 3 at ss, with the gates at -0.011 and -0.072 V before
+  the first fire of conversion 0.
+- The clamp with a boost branch on the sink's mirror gate (4.2u/3u, on while hold and lift are
+  both high). tt and ff read right from conversion 0, and ss read conversion 1 wrong. The column
+  fell at about 1.1 V/us, under half the rate that the branch was sized for. The mirror gate
+  starts from vss after power-down and is charged by ibias alone, which we take to be the reason
+  (the gate was not probed).
+- The clamp with a boost device switched by lift and hold (0.3u/2.4u, 10 to 18 uA), eight clamp
+  cycles, two cycles with the diodes alone while the column recovers, then cycles 19 to 31 of the
+  table. Every start read right at tt and ff, but at ss the release with the pixels left unreset
+  read conversion 0 wrong (7.52 us in the wake-up bench). The pull-up gives only about 6 uA at ss,
+  and the gates were at 0.135 V before the first fire instead of the 0.25 to 0.3 V they settle to.
+
+Fix: the third, with ten clamp cycles. The first correct bit now comes 2.40 us after the release
+at every corner and at the eight crossings of bench/crossings.toml, from a long reset, from a long
+power-down with the pixels held in reset or left unreset, and after the eight 20 us power-downs
+(wake-up bench, doc/runtime.rst). The wake-up bench now starts from those DC operating points, so
+the row holds the case.
+
 Bench and simulator failures
 ----------------------------
 
@@ -910,3 +948,10 @@ These cost time but were not faults of the circuit.
 - Bridges from the sequencer built of d_to_real and real_to_v, which set no breakpoints, were
   tried to save time points. The 12-conversion run misread most bits and stopped at 7.39 us
   (scratch run at tt), so the dac_bridge stays.
+- A second transient in one ngspice session (alterparam, reset, tran) gave the same analog
+  waveforms as a session of its own up to the first conversion, and then every bit read 1 (scratch
+  wake-up deck at tt). The co-simulated models keep their state across the reset while their
+  bridges start again. The wake-up bench therefore runs each start in its own session, the later
+  two from its post step (bench/wakeup_starts.sh).
+- A figure that a post step prints replaces the deck's own figure of that name, so the post step
+  passes the deck's wake_us on with its own.

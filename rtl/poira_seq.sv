@@ -7,7 +7,10 @@ module poira_seq (
     output logic [31:0] phase
 );
 
-    localparam int WAKE_STRETCH = 16;    // cycles of sink settling after release
+    localparam int WAKE_CLAMP   = 10;    // stage-1 gates pulled up onto their diodes, sink boosted
+    localparam int WAKE_DECAY   = 2;     // diodes alone, while the column recovers from the boost
+    localparam int WAKE_REPLAY  = 13;    // cycles 19 to 31 of the table
+    localparam int WAKE_STRETCH = WAKE_CLAMP + WAKE_DECAY + WAKE_REPLAY;
     localparam int WAKE_WIDTH   = $clog2(WAKE_STRETCH + 1);
 
     localparam logic [WAKE_WIDTH-1:0] WAKE_LAST  = WAKE_WIDTH'(WAKE_STRETCH);
@@ -117,16 +120,22 @@ module poira_seq (
         table_row = row;
     endfunction
 
-    // The wake-up stretch replays cycles 16 to 31 of the table with no fire, latch or
-    // transfer, so the first conversion starts from the same pre-resets and settles as
-    // every later one. The stage-1 diode stays closed until its pre-reset, which keeps
-    // the sink's output gates tracking from the release.
+    // A long power-down leaves the stage-1 gates near vss and the column high, and a diode can only
+    // settle them from above. The stretch therefore first pulls the gates up onto their diodes with
+    // the source at vss, while the sink takes its boost current (hold and lift together) to bring
+    // the column down. The diodes then hold the gates alone while the column recovers, and cycles
+    // 19 to 31 of the table follow with no fire, latch or transfer, so the first conversion starts
+    // from the same pre-resets and settles as every later one.
+    localparam logic [31:0] WAKE_CLAMP_ROW = PHASE_OFF | (32'd1 << SINK_ON) | (32'd1 << EQ1) | (32'd1 << DIO1);
+
     function automatic logic [31:0] wake_row(input logic [WAKE_WIDTH-1:0] count);
-        logic [4:0]  cycle;
         logic [31:0] row;
-        cycle = 5'(count) + 5'd15;
-        row   = table_row(cycle) & ~WAKE_QUIET;
-        if (cycle < 5'd19) row[DIO1] = 1'b1;
+        if (count <= WAKE_WIDTH'(WAKE_CLAMP))
+            row = WAKE_CLAMP_ROW | (32'd1 << PUP1);
+        else if (count <= WAKE_WIDTH'(WAKE_CLAMP + WAKE_DECAY))
+            row = WAKE_CLAMP_ROW;
+        else
+            row = table_row(5'(count - WAKE_WIDTH'(WAKE_CLAMP + WAKE_DECAY)) + 5'd18) & ~WAKE_QUIET;
         wake_row = row;
     endfunction
 

@@ -40,13 +40,14 @@ cw3 stack2 vss 0.5f
 + drx1 kick2 kick3 kick4 drn1 drn2 drn3 drn4 lat xfer sink_on
 + eq_n pup_n eq1_p pup1_n dio1_p dio2_n dio3_n dio4_n prc1_n prc2_n prc3_n prc4_n src1_p srp2_n srp3_n srp4_n
 + flw2_p flw3_p flw4_p drx1_n kick2_p kick3_p kick4_p drn1_n drn2_n drn3_n drn4_n
-+ lat_p xfer_p xfer_n sink_p sink_n vdd vss
++ lat_p xfer_p xfer_n sink_p sink_n pup1_p vdd vss
 
 * EQUALISE AND PULL-UP
 xeq eq eq_n vdd vss driver_high
 xpup pup pup_n vdd vss driver_high
 xeq1 eq1 eq1_p vdd vss driver_low
 xpup1 pup1 pup1_n vdd vss driver_high
+xpup1_p pup1_n pup1_p vdd vss driver_low
 
 * DIODE SWITCHES
 xdio1 dio1 dio1_p vdd vss driver_low

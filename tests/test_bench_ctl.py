@@ -177,28 +177,33 @@ def test_pattern_wrong_on_low_steps(library, tmp_path):
 
 # WAKE-UP PATTERN
 
-def test_wake_pattern_across_power_down(library, tmp_path):
+def run_wake_pattern(tmp_path, mode):
     codes = [f"col_run{k}" for k in range(6)]
     codes += [f"col_{kind}{k}" for k in range(3) for kind in ("wake", "score")]
-    names = codes + ["gap_reset_min", "gap_transfer_max", "gap_window_max",
+    names = codes + ["gap_reset_min", "gap_reset_max", "gap_transfer_max", "gap_window_max",
                      "wake_window_rise", "wake_reset_rise", "wake_reset_fall",
                      "ref_min", "ref_max", "stat_max"]
-    result = run_deck("wake_pattern.sp", tmp_path, names)
+    return run_deck("wake_pattern.sp", tmp_path, names, params={"mode_sel": mode})
 
-    # The conversion cut short by power-down is counted, so the pattern goes on with 700 uV.
-    for k, amplitude in enumerate((700, 300, 700, 300, 700, 300)):
-        assert result[f"col_run{k}"] == pytest.approx(amplitude, abs=0.01), k
-    for k, amplitude in enumerate((700, 300, 700)):
+
+def check_wake_pattern(result, first, reset_fall_cycle, gap_reset):
+    # The conversion cut short by power-down is counted, so the pattern goes on with the other step.
+    second = 1000 - first
+    for k in range(6):
+        assert result[f"col_run{k}"] == pytest.approx((first, second)[k % 2], abs=0.01), k
+    for k in range(3):
+        amplitude = (first, second)[k % 2]
         assert result[f"col_wake{k}"] == pytest.approx(amplitude, abs=0.01), k
         assert result[f"col_score{k}"] == pytest.approx(amplitude, abs=0.01), k
 
-    assert result["gap_reset_min"] == pytest.approx(1, abs=0.01)
+    assert result["gap_reset_min"] == pytest.approx(gap_reset, abs=0.01)
+    assert result["gap_reset_max"] == pytest.approx(gap_reset, abs=0.01)
     assert result["gap_transfer_max"] == pytest.approx(0, abs=0.01)
     assert result["gap_window_max"] == pytest.approx(0, abs=0.01)
 
     t_wake = T_START + 26 * T_CONV + 7 * T_CLK
     edges = {
-        "wake_reset_fall": t_wake + T_CLK,
+        "wake_reset_fall": t_wake + reset_fall_cycle * T_CLK,
         "wake_window_rise": t_wake + 12 * T_CLK,
         "wake_reset_rise": t_wake + 19 * T_CLK,
     }
@@ -208,6 +213,16 @@ def test_wake_pattern_across_power_down(library, tmp_path):
     assert result["ref_min"] == pytest.approx(500, abs=0.01)
     assert result["ref_max"] == pytest.approx(500, abs=0.01)
     assert result["stat_max"] == pytest.approx(0, abs=0.01)
+
+
+def test_wake_pattern_across_power_down(library, tmp_path):
+    # The pixel is held in reset through the power-down and released in cycle 1.
+    check_wake_pattern(run_wake_pattern(tmp_path, 3), first=700, reset_fall_cycle=1, gap_reset=1)
+
+
+def test_unreset_wake_pattern_across_power_down(library, tmp_path):
+    # The pixel is not reset from the power-down until cycles 19 and 20 of the first conversion.
+    check_wake_pattern(run_wake_pattern(tmp_path, 6), first=300, reset_fall_cycle=21, gap_reset=0)
 
 
 # FAILURES MUST SHOW

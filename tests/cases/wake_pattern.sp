@@ -52,6 +52,7 @@ end
 * PIXEL WHILE POWERED DOWN
 let t_from = t0 + 6*tconv + 2*tclk
 meas tran gap_reset_min min v(st0_a) from=$&t_from to=$&t_wake
+meas tran gap_reset_max max v(st0_a) from=$&t_from to=$&t_wake
 meas tran gap_transfer_max max v(st1_a) from=$&t_from to=$&t_wake
 meas tran gap_window_max max v(st2_a) from=$&t_from to=$&t_wake
 

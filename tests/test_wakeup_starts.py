@@ -1,0 +1,68 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "bench" / "wakeup_starts.sh"
+STANDIN = ROOT / "tests" / "cases" / "wakeup_standin.sp"
+
+
+RUN_LOG = "start 0 case 0: stand-in / wake 2 us\nwake_us = 2\n"
+
+
+def run_starts(run_dir, deck_text=None, log_text=RUN_LOG):
+    run_dir.mkdir(parents=True, exist_ok=True)
+    if deck_text is not None:
+        (run_dir / "run.sp").write_text(deck_text)
+    if log_text is not None:
+        (run_dir / "run.log").write_text(log_text)
+    env = dict(os.environ, HOME=str(run_dir), SIGNOFF_DIR=str(run_dir))
+    env.pop("SPICE_USERINIT_DIR", None)
+    return subprocess.run(["bash", str(SCRIPT)], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_starts_pass_on_their_figures(tmp_path):
+    proc = run_starts(tmp_path, STANDIN.read_text())
+    assert proc.returncode == 0, proc.stderr
+    lines = proc.stdout.splitlines()
+    assert [line.split(":")[0] for line in lines if line.startswith("start")] == \
+        ["start 0 case 0", "start 1 case 0", "start 2 case 0"]
+    figures = [float(value) for value in re.findall(r"^wake_us = (\S+)$", proc.stdout, re.MULTILINE)]
+    assert figures == [2, 3, 4]
+
+
+def test_missing_deck_fails(tmp_path):
+    proc = run_starts(tmp_path)
+    assert proc.returncode != 0
+    assert "wake_us" not in proc.stdout
+
+
+def test_deck_without_start_fails(tmp_path):
+    proc = run_starts(tmp_path, STANDIN.read_text().replace(".param start=0", ".param start=1"))
+    assert proc.returncode != 0
+    assert "wake_us" not in proc.stdout
+
+
+def test_deck_error_fails(tmp_path):
+    text = STANDIN.read_text().replace("r1 a 0 1k", "r1 a 0 1k\n.include absent_cells.spice")
+    proc = run_starts(tmp_path, text)
+    assert proc.returncode != 0
+    assert "wake_us" not in proc.stdout
+
+
+def test_deck_without_figure_fails(tmp_path):
+    proc = run_starts(tmp_path, STANDIN.read_text().replace('echo "wake_us = $&wake"', ""))
+    assert proc.returncode != 0
+    assert "wake_us" not in proc.stdout
+
+
+def test_missing_run_log_fails(tmp_path):
+    proc = run_starts(tmp_path, STANDIN.read_text(), log_text=None)
+    assert proc.returncode != 0
+
+
+def test_run_log_without_figure_fails(tmp_path):
+    proc = run_starts(tmp_path, STANDIN.read_text(), log_text="start 0 case 0: stand-in\n")
+    assert proc.returncode != 0
