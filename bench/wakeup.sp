@@ -17,6 +17,10 @@ Poira wake-up: first correct bit after a long reset, a settled power-down and pd
 .include harness.spice
 .ic v(xpixel.fd)={vdd} v(xref_pixel.fd)={vdd}
 
+* Without a path to vss for every node the operating point at ss converged only through ngspice's
+* transient fallback. The 1 TOhm shunts give each node at most about 1 pA.
+.option rshunt=1e12
+
 * SCHEDULE
 * Times count clk rising edges from the first one, taken at mid-swing. A release seen at edge n
 * brings sync after edge n+27. pd rises in cycle 31 of conversion 4, after its bit is read and
