@@ -62,8 +62,8 @@ part of the build that will cover it.
      - With the sink off in power-down the column floats up, and the first correct bit comes at
        conversion 3 or 4 after wake-up.
      - blocks wake-up
-     - The sequencer holds a fixed stretch of 16 cycles with the sink on and every stage's gates
-       equalised and pulled up with their diodes closed, then converts at once.
+     - The sequencer holds a fixed stretch of 25 cycles with the sink on (finding 56), then
+       converts at once.
      - wakeup bench
    * - 8
      - A conversion started from the DC operating point has no stage-1 gain, so a bisection over
@@ -249,8 +249,9 @@ column says what the built design does.
        first conversions run at a lower stage-1 gain, and on a mismatch sample the first correct
        bit comes after about 5.9 us.
      - blocks wake-up on silicon
-     - The wake-up stretch replays cycles 16 to 31 of the table with no fire, latch or transfer,
-       so the first conversion starts from the same pre-resets and settles as every later one.
+     - After the clamp of finding 56 the wake-up stretch replays cycles 19 to 31 of the table with
+       no fire, latch or transfer, so the first conversion starts from the same pre-resets and
+       settles as every later one.
      - wakeup bench (without mismatch)
    * - 29
      - The load capacitors' mismatch times the drop of two fires is 36 to 45 uV sigma at the
@@ -504,7 +505,7 @@ cascade or bias block was simulated in the review. The fix column says what the 
        charge the source and store a fraction unlike the steady one. vpark itself settles with
        0.44 us.
      - risk (wake-up on silicon)
-     - Not changed. The wake-up bench has no mismatch and reads 2.04 us at every corner and
+     - Not changed. The wake-up bench has no mismatch and reads 2.40 us at every corner and
        crossing (README, doc/runtime.rst).
      - wakeup bench; not yet: wake-up on the worst offset sample
    * - 52
@@ -535,3 +536,9 @@ cascade or bias block was simulated in the review. The fix column says what the 
      - No change. The fire match was measured in the scratch fire deck (doc/failures.rst), and the
        offset bench by make mc draws the cascodes' mismatch with the rest.
      - scratch fire deck; offset bench by make mc
+   * - 56
+     - A long power-down or reset leaves the stage-1 gates at vss, so the first correct bit came at
+       5.9 us (tt) and 7.2 us (ss).
+     - blocks wake-up
+     - Ten-cycle wake-up clamp with a sink boost.
+     - wakeup bench from three settled starts

@@ -955,3 +955,7 @@ These cost time but were not faults of the circuit.
   two from its post step (bench/wakeup_starts.sh).
 - A figure that a post step prints replaces the deck's own figure of that name, so the post step
   passes the deck's wake_us on with its own.
+- The wake-up deck's operating point at ss converged only through ngspice's transient fallback.
+  The state it left was close to a converged one (stage-1 gates 4.4 mV above vss, the column at
+  0.841 V against 0.838 V), and a 1 TOhm shunt on every node (rshunt) lets the operating point
+  converge there, so the deck sets it.

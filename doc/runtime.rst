@@ -12,13 +12,56 @@ each on a machine with 8 cores, which is close to their CPU time.
 CI
 --
 
-The last CI run, `bash .ci/run` in a sibling clone ../ci-check of commit b804a26 (the same circuits
-and Makefile as below, with ../shared resolving) and an empty HOME, took 22 minutes 27 seconds on 8
-cores and 119.8 CPU-minutes, exit 0. Its last lines were LOCK PASS (2 of 2), spec OPEN (6 of 14),
+The last CI run, `bash .ci/run` in a sibling clone ../ci-check of commit aad66a4 (the wake-up clamp
+and sink boost, the wake-up bench with its three starts) with an empty HOME and nothing else
+running, took 11 minutes 54 seconds on 8 cores and 67.3 CPU-minutes (user and system time of the
+whole run, with the build and 125 pytest cases beside signoff, pytest in 144 s), exit 0. Its last
+lines were LOCK PASS (2 of 2), spec OPEN (6 of 14), faults PASS (1 of 1) and SIGNOFF OPEN. The
+seconds of each ngspice run, from the times of its run folder's files:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - channel (105 conversions)
+     - 669
+     - 625
+     - 645
+   * - wakeup (start 0, eleven releases in all)
+     - 456
+     - 438
+     - 447
+   * - wakeup starts 1 and 2 (post step)
+     - 70
+     - 74
+     - 69
+   * - noise
+     - 64
+     - 73
+     - 64
+   * - powerdown
+     - 29
+     - 28
+     - 28
+
+The machine ran the benches 2.1 to 2.7 times faster than in the CI runs below (the channel bench
+625 to 669 s against 1570 to 1650 s), so CPU-minutes from different days do not compare. The two
+extra wake-up starts add 70 s to the wake-up bench's 456 s at tt, about 15 %. The run is within
+both budgets on this machine today. At the speed of the 155.7 CPU-minute run below it would take
+roughly 2.4 times as long, about 160 CPU-minutes, over the budget of 150. An earlier CI run of
+commit 20edab3, the same circuits without the shunts of the wake-up deck, took 11 minutes 56
+seconds and 68.5 CPU-minutes.
+
+The CI run before, `bash .ci/run` in a sibling clone ../ci-check of commit b804a26 (the same
+circuits and Makefile as below, with ../shared resolving) and an empty HOME, took 22 minutes 27
+seconds on 8 cores and 119.8 CPU-minutes, exit 0. Its last lines were LOCK PASS (2 of 2), spec OPEN (6 of 14),
 faults PASS (1 of 1) and SIGNOFF OPEN. It is within both budgets, while the two runs below, on the
 same circuits a little earlier, were over 150 CPU-minutes; the machine's speed moved between them.
 
-The CI run before, `.ci/run` on a clean clone of the design with the narrow stage-1 cascodes and the
+The CI run before that, `.ci/run` on a clean clone of the design with the narrow stage-1 cascodes and the
 park level of stages 2 to 4 (commit 90991d7) with an empty HOME and nothing else running, took 28
 minutes 49 seconds on 8 cores and 155.7 CPU-minutes (user and system time of the whole run, with
 the build and 117 pytest cases beside signoff, pytest in 238 s). Its last line was SIGNOFF OPEN,
@@ -191,6 +234,79 @@ they cannot join CI within its 150 CPU-minutes at this cost a conversion.
 
 Corner crossings
 ----------------
+
+The design with the wake-up clamp and sink boost (commit aad66a4, schematic) ran outside CI at
+the four crossings below and at four more, where the first conversions after a long reset had
+read wrong before the clamp: `signoff sim -j 7 bench/crossings.toml wakeup powerdown noise
+--corner ff_low,ss_high,ss_bcs,ff_wcs,sf_mid,fs_mid,ss_hot,ff_cold`, then the channel bench at
+the first four and ss_hot. Every wake-up case read right from conversion 0, and every channel run
+read no bit wrong:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, supply, temperature, passives
+     - Wake-up, worst of 11 (us)
+     - Power-down (nA)
+     - Noise of the channel (uVrms)
+     - Bits wrong of 100
+   * - ff_low
+     - ff, 1.08 V, 85 C, bcs
+     - 2.40
+     - 15.3
+     - 117.6 (missed)
+     - 0
+   * - ss_high
+     - ss, 1.32 V, 0 C, wcs
+     - 2.40
+     - 1.65
+     - 66.6
+     - 0
+   * - ss_bcs
+     - ss, 1.08 V, 0 C, bcs
+     - 2.40
+     - 1.65
+     - 88.9
+     - 0
+   * - ff_wcs
+     - ff, 1.32 V, 85 C, wcs
+     - 2.40
+     - 18.9
+     - 92.2
+     - 0
+   * - sf_mid
+     - sf, 1.20 V, 27 C
+     - 2.40
+     - 2.04
+     - 80.1
+     - not run
+   * - fs_mid
+     - fs, 1.20 V, 27 C
+     - 2.40
+     - 2.84
+     - 82.2
+     - not run
+   * - ss_hot
+     - ss, 1.08 V, 85 C, wcs
+     - 2.40
+     - 2.37
+     - no figure
+     - 0
+   * - ff_cold
+     - ff, 1.32 V, 0 C, bcs
+     - 2.40
+     - 5.06
+     - 66.9
+     - not run
+
+The noise at ff with 1.08 V still misses the row (noise_ff_low in signoff/pending). At ss with
+85 C the noise bench stops at its check that each stage at least doubles the gain before it:
+stage 1 gives only 1.5 from its gates to the stage-2 gates there (the channel bench reads a
+stage-1 gain of 1.28 from the input), and the design before the clamp (commit 581dd5b) stops at
+the same check. It is listed as noise_ss_hot. In the noise bench at ss, ss_high and ss_bcs the
+operating point converges only through ngspice's transient fallback (at ss on commit 581dd5b as
+well; the crossings were not run there). The runs below are of the design before the clamp.
 
 `signoff sim -j 4 bench/crossings.toml channel wakeup noise powerdown --corner
 ff_low,ss_high,ss_bcs,ff_wcs` ran the channel outside CI at the crossings that the specification's

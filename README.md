@@ -25,6 +25,14 @@ are held from the stage-1 diode opening until that diode closes again, so the no
 reference side drops out of the two fires. A SystemVerilog sequencer makes the phases from the row
 clock.
 
+A long power-down or reset lets the stage-1 gates leak to vss while the column rises with the sink
+off, and a diode reset can only settle the gates from above. After a release of pd or rst_n the
+sequencer therefore first pulls the stage-1 gates onto their diodes for ten cycles, with their
+source at vss, while the sink adds a boost of 10 to 18 uA to bring the column down. The diodes then
+hold the gates alone for two cycles, and the end of a conversion (cycles 19 to 31) is replayed
+with no fire, latch or transfer. The first conversion therefore starts from the state of every
+later one, whatever level the gates had leaked to, and its bit comes 2.40 us after the release.
+
 ```
  pixel (bench)        +------------------------------ poira_column --------------------------------+
       |               |                                                                              |
@@ -45,10 +53,10 @@ clock.
 | ref | in | reference column; it must have the source impedance of col (a dark column with its own 2 uA sink) |
 | ibias | in | 1 uA into the sink's diode, which also sets the cascode bias (about 40 nA from vdd at tt) and the park level (about 13 nA); disconnected in power-down, so a bias source left on carries no current |
 | clk | in | row clock, 32 cycles a conversion (24.576 MHz at 768 kS/s) |
-| rst_n | in | sequencer reset, asynchronous assert, synchronous release |
+| rst_n | in | sequencer reset, asynchronous assert, synchronous release; hold it low until vdd is within 1.08 to 1.32 V |
 | pd | in | power-down, active high, takes effect without a clock edge |
 | dout | out | bit of the last conversion, 1 when the column fell by more than the reference |
-| valid | out | high from the first correct bit after reset or wake-up |
+| valid | out | high from the first bit after reset or wake-up, which the wake-up bench reads right after every release |
 | sync | out | one clk pulse in cycle 0 of each conversion; the row logic transfers in cycle 12 and resets the pixel in cycles 19 and 20 |
 
 ## Results
@@ -62,14 +70,14 @@ is drawn or extracted yet.
 |---|---|---|---|---|---|
 | function_tt, bits wrong of 100 | 0 | 0 | | | met |
 | decisions, bits wrong of 100 | 0 | 0 | 0 | 0 | met |
-| active_power | 3 uW at tt | 2.88 uW | (1.86) | (4.01) | met |
-| powerdown, vdd + ibias + col + ref | 20 nA | 2.33 nA | 1.67 nA | 19.1 nA | met |
-| wakeup, worst of eight releases | 2.6 us | 2.04 us | 2.04 us | 2.04 us | met |
-| noise of the channel, estimate | 100 uVrms | 79.5 | 95.5 | 88.6 | met |
+| active_power | 3 uW at tt | 2.90 uW | (1.87) | (4.03) | met |
+| powerdown, vdd + ibias + col + ref | 20 nA | 2.35 nA | 1.67 nA | 19.1 nA | met |
+| wakeup, worst of eleven releases | 2.6 us | 2.40 us | 2.40 us | 2.40 us | met |
+| noise of the channel, estimate | 100 uVrms | 80.6 | 95.0 | 88.8 | met |
 | offset, mean + 3 sigma of 20 samples | 150 uV | 285 | 449 | 575 | missed, open (make mc) |
 | ripple, worst of 10 samples | 100 uV | | | | open, not run on this design (make mc) |
 | decisions at 1.3 MS/s (stretch) | 0 | | | | stretch, not run on this design |
-| noise of the channel (stretch) | 75 uVrms | 79.5 | 95.5 | 88.6 | stretch, missed |
+| noise of the channel (stretch) | 75 uVrms | 80.6 | 95.0 | 88.8 | stretch, missed |
 | model, sequencer bench and flow | | | | | not built yet |
 
 The offset samples have a sigma of 86, 129 and 181 uV at tt, ss and ff. The design before the
@@ -84,6 +92,18 @@ The ripple bench was last run on the double-fire design before the cascodes (wor
 92.6 and 89.9 uV at tt, ss and ff, read inside the latch-input chords; doc/runtime.rst), and the
 row stays open.
 
+The wake-up row is the worst of eleven releases, each scored on its first five conversions. Three
+start from the DC operating point, where the stage-1 gates sit a few mV above vss and each column
+sits where its follower takes it with the sink off (0.99 V at tt): a release of rst_n after a long
+reset, and two releases of pd after a long power-down, one with the pixels held in reset and one
+with them left unreset until the first conversion resets them. The other eight release pd after
+20 us at four clk phases and with both step orders. Every bit is right from conversion 0 at tt, ss
+and ff and at the eight crossings of bench/crossings.toml (doc/runtime.rst). In scratch runs a
+supply ramp of 20 ns with rst_n following the supply read right from conversion 0 at tt, ss and
+ff, with its first bit 2.38 us after the ramp started. With a 20 us ramp at ss the sequencer
+starts at half supply, and conversion 1 reads wrong at 0.74 V with valid high, so rst_n must be
+held low until vdd is in range.
+
 The noise row is the channel's own input-referred noise, estimated from .noise of the column and
 the sampled kT/C and partition charges of the transient: the sink and input capacitors between
 the two stage-1 fires, both fires' partition noise, every later stage's reset, fire and second
@@ -92,16 +112,19 @@ pixel's follower is not part of the channel and is printed apart by the same ben
 
 | Noise (uVrms, schematic, last CI run) | tt | ss | ff |
 |---|---|---|---|
-| channel (the row) | 79.5 | 95.5 | 88.6 |
+| channel (the row) | 80.6 | 95.0 | 88.8 |
 | bench pixel follower | 100.4 | 96.8 | 120.8 |
-| total at the input | 128.1 | 135.9 | 149.9 |
+| total at the input | 128.8 | 135.6 | 150.0 |
 
 Stage 2 fires in moderate inversion, where the bench's partition term reads low. With the
 stage-2 partition term scaled by hand by the factor of the design review (1.31, finding 47), the
-row would read 82.6, 100.1 and 92.7 uVrms at tt, ss and ff, just over the row at ss. The narrow
+row would read 83.9, 99.6 and 92.7 uVrms at tt, ss and ff, just within the row at ss. The narrow
 stage-1 cascodes that match the two fires cost about 4 % of stage-1 gain at ss and 10 % at ff.
-At the crossing of ff with 1.08 V and 85 C, outside CI, the channel's noise is 117.4 uVrms, over
-the row, and listed in signoff/pending (doc/runtime.rst, corner crossings).
+At the crossing of ff with 1.08 V and 85 C, outside CI, the channel's noise is 117.6 uVrms, over
+the row, and at ss with 85 C the noise bench gives no figure, because stage 1 gains only 1.5 there
+and the bench stops at its own check. Both are listed in signoff/pending (doc/runtime.rst, corner
+crossings). At ss the noise bench's operating point converges only through ngspice's transient
+fallback, which signoff notes in CI.
 
 The channel bench follows its 20-electron event with a 0.7 mV step, the direction in which the
 channel's memory of the event would misread it, and prints the threshold shift of that step
@@ -112,8 +135,8 @@ latch-input common mode and the gain of each stage, taken between a 0.7 and a 0.
 
 | Figure (last CI run) | tt | ss | ff |
 |---|---|---|---|
-| event_shift_uv | 18.9 uV | 4.4 uV | 22.8 uV |
-| stage2_low_v | 0.032 V | 0.205 V | 0.032 V |
+| event_shift_uv | 18.8 uV | 4.3 uV | 22.7 uV |
+| stage2_low_v | 0.042 V | 0.206 V | 0.052 V |
 | cm_latch_v (lowest of 100) | 0.75 V | 0.65 V | 0.74 V |
 | stage gains 1 to 4 | 3.2, 7.4, 8.9, 6.8 | 2.2, 7.3, 8.5, 7.0 | 3.3, 7.0, 8.7, 7.0 |
 
@@ -154,9 +177,13 @@ are not built yet and say so.
 The benches need ngspice 45 with d_cosim. Both co-simulated models are relinked to export only
 their entry point, because ngspice loads every d_cosim library into one symbol space, and the
 bench controller takes irreversible place 2, because two instances at the same place crash
-ngspice. Every bench starts from zero with `uic`, sets a breakpoint after each rising clk crossing,
-and runs with chgtol = 3e-16 C, below the charge of every latch and flip-flop node; without these
-the runs stopped now and then with "timestep too small" (doc/failures.rst).
+ngspice. Every bench sets a breakpoint after each rising clk crossing and runs with chgtol =
+3e-16 C, below the charge of every latch and flip-flop node; without these the runs stopped now
+and then with "timestep too small" (doc/failures.rst). The benches start from zero with `uic`,
+except the wake-up bench, which starts from the DC operating point of a long reset or power-down.
+Its three starts run in ngspice sessions of their own, the later two from its post step
+(bench/wakeup_starts.sh), because the co-simulated models keep their state across a second
+transient in one session.
 
 ## Layout of the repository
 
@@ -164,7 +191,7 @@ the runs stopped now and then with "timestep too small" (doc/failures.rst).
 |---|---|
 | spice/ | one block a file, hand-written subcircuits |
 | rtl/ | the sequencer and its d_cosim build |
-| bench/ | the ngspice benches, the bench pixel, bias and ripple sources, the bench controller, the ripple readout (ripple_shift.py) and the noise sum (noise_sum.py) |
+| bench/ | the ngspice benches, the bench pixel, bias and ripple sources, the bench controller, the ripple readout (ripple_shift.py), the noise sum (noise_sum.py) and the wake-up bench's post step (wakeup_starts.sh) |
 | signoff/ | the configuration, the locked limits and the open items |
-| tests/ | pytest of the bench controller, the deck scoring, the ripple readout and the noise sum, their cases, and the planted faults |
+| tests/ | pytest of the bench controller, the deck scoring, the ripple readout, the noise sum and the wake-up post step, their cases, and the planted faults |
 | doc/ | design review, design failures and CPU time |
