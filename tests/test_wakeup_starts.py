@@ -3,6 +3,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "bench" / "wakeup_starts.sh"
 STANDIN = ROOT / "tests" / "cases" / "wakeup_standin.sp"
@@ -33,36 +35,19 @@ def test_starts_pass_on_their_figures(tmp_path):
     assert figures == [2, 3, 4]
 
 
-def test_missing_deck_fails(tmp_path):
-    proc = run_starts(tmp_path)
+# Each broken input must stop the script before it prints any figure.
+BROKEN = {
+    "missing deck": dict(deck_text=None),
+    "deck without start": dict(deck_text=STANDIN.read_text().replace(".param start=0", ".param start=1")),
+    "deck error": dict(deck_text=STANDIN.read_text().replace("r1 a 0 1k", "r1 a 0 1k\n.include absent_cells.spice")),
+    "deck without figure": dict(deck_text=STANDIN.read_text().replace('echo "wake_us = $&wake"', "")),
+    "missing run log": dict(deck_text=STANDIN.read_text(), log_text=None),
+    "run log without figure": dict(deck_text=STANDIN.read_text(), log_text="start 0 case 0: stand-in\n"),
+}
+
+
+@pytest.mark.parametrize("case", BROKEN)
+def test_broken_input_fails(tmp_path, case):
+    proc = run_starts(tmp_path, **BROKEN[case])
     assert proc.returncode != 0
     assert "wake_us" not in proc.stdout
-
-
-def test_deck_without_start_fails(tmp_path):
-    proc = run_starts(tmp_path, STANDIN.read_text().replace(".param start=0", ".param start=1"))
-    assert proc.returncode != 0
-    assert "wake_us" not in proc.stdout
-
-
-def test_deck_error_fails(tmp_path):
-    text = STANDIN.read_text().replace("r1 a 0 1k", "r1 a 0 1k\n.include absent_cells.spice")
-    proc = run_starts(tmp_path, text)
-    assert proc.returncode != 0
-    assert "wake_us" not in proc.stdout
-
-
-def test_deck_without_figure_fails(tmp_path):
-    proc = run_starts(tmp_path, STANDIN.read_text().replace('echo "wake_us = $&wake"', ""))
-    assert proc.returncode != 0
-    assert "wake_us" not in proc.stdout
-
-
-def test_missing_run_log_fails(tmp_path):
-    proc = run_starts(tmp_path, STANDIN.read_text(), log_text=None)
-    assert proc.returncode != 0
-
-
-def test_run_log_without_figure_fails(tmp_path):
-    proc = run_starts(tmp_path, STANDIN.read_text(), log_text="start 0 case 0: stand-in\n")
-    assert proc.returncode != 0
