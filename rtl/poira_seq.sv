@@ -127,6 +127,7 @@ module poira_seq (
     // 19 to 31 of the table follow with no fire, latch or transfer, so the first conversion starts
     // from the same pre-resets and settles as every later one.
     localparam logic [31:0] WAKE_CLAMP_ROW = PHASE_OFF | (32'd1 << SINK_ON) | (32'd1 << EQ1) | (32'd1 << DIO1);
+    localparam logic [4:0]  REPLAY_BEFORE  = 5'(31 - WAKE_REPLAY);   // cycle before the first replayed one
 
     function automatic logic [31:0] wake_row(input logic [WAKE_WIDTH-1:0] count);
         logic [31:0] row;
@@ -135,7 +136,7 @@ module poira_seq (
         else if (count <= WAKE_WIDTH'(WAKE_CLAMP + WAKE_DECAY))
             row = WAKE_CLAMP_ROW;
         else
-            row = table_row(5'(count - WAKE_WIDTH'(WAKE_CLAMP + WAKE_DECAY)) + 5'd18) & ~WAKE_QUIET;
+            row = table_row(5'(count - WAKE_WIDTH'(WAKE_CLAMP + WAKE_DECAY)) + REPLAY_BEFORE) & ~WAKE_QUIET;
         wake_row = row;
     endfunction
 
