@@ -12,10 +12,10 @@ each on a machine with 8 cores, which is close to their CPU time.
 CI
 --
 
-The last CI run, `bash .ci/run` in a sibling clone ../ci-check of commit 1b7c375 (the wake-up clamp
+The last CI run, `bash .ci/run` in a sibling clone ../ci-check of commit ebaf3a2 (the wake-up clamp
 and sink boost, the wake-up bench with its three starts) with an empty HOME and nothing else
-running, took 11 minutes 15 seconds on 8 cores and 64.2 CPU-minutes (user and system time of the
-whole run, with the build and 125 pytest cases beside signoff, pytest in 122 s), exit 0. Its last
+running, took 11 minutes 1 second on 8 cores and 63.4 CPU-minutes (user and system time of the
+whole run, with the build and 125 pytest cases beside signoff, pytest in 137 s), exit 0. Its last
 lines were LOCK PASS (2 of 2), spec OPEN (6 of 14), faults PASS (1 of 1) and SIGNOFF OPEN. The
 seconds of each ngspice run, from the times of its run folder's files:
 
@@ -27,34 +27,34 @@ seconds of each ngspice run, from the times of its run folder's files:
      - ss
      - ff
    * - channel (105 conversions)
-     - 628
-     - 608
-     - 631
+     - 619
+     - 597
+     - 603
    * - wakeup (start 0, eleven releases in all)
-     - 429
-     - 426
+     - 436
      - 416
+     - 422
    * - wakeup starts 1 and 2 (post step)
-     - 78
-     - 75
-     - 73
+     - 67
+     - 68
+     - 68
    * - noise
-     - 51
-     - 54
-     - 52
+     - 61
+     - 62
+     - 58
    * - powerdown
-     - 33
-     - 33
-     - 31
+     - 28
+     - 27
+     - 28
 
-The machine ran the benches 2.2 to 2.9 times faster than in the CI runs below (the channel bench
-608 to 631 s against 1570 to 1650 s), so CPU-minutes from different days do not compare. The two
-extra wake-up starts add 78 s to the wake-up bench's 429 s at tt, about 18 %. The run is within
+The machine ran the benches 2.4 to 2.9 times faster than in the CI runs below (the channel bench
+597 to 619 s against 1570 to 1650 s), so CPU-minutes from different days do not compare. The two
+extra wake-up starts add 67 s to the wake-up bench's 436 s at tt, about 15 %. The run is within
 both budgets on this machine today. At the speed of the 155.7 CPU-minute run below it would take
-roughly 2.5 times as long, about 160 CPU-minutes, over the budget of 150. Two earlier CI runs of
-the same circuits took 11 minutes 54 seconds and 67.3 CPU-minutes with the same figures (commit
-aad66a4), and 11 minutes 56 seconds and 68.5 CPU-minutes (commit 20edab3, without the shunts of
-the wake-up deck).
+roughly 2.5 times as long, about 160 CPU-minutes, over the budget of 150. Three earlier CI runs of
+the same circuits took 11 minutes 15 seconds and 64.2 CPU-minutes (commit 1b7c375) and 11 minutes
+54 seconds and 67.3 CPU-minutes (commit aad66a4), both with the same figures, and 11 minutes 56
+seconds and 68.5 CPU-minutes (commit 20edab3, without the shunts of the wake-up deck).
 
 The CI run before, `bash .ci/run` in a sibling clone ../ci-check of commit b804a26 (the same
 circuits and Makefile as below, with ../shared resolving) and an empty HOME, took 22 minutes 27
