@@ -3,7 +3,7 @@ Poira channel: 100 conversions of alternating 0.3 and 0.7 mV steps
 .include ../spice/poira_column.spice
 .include pixel.spice
 .include bias_source.spice
-.param tclk=40.69n mode_sel=0 t_release=200n t_clk_stop=1
+.param tclk=40.69n mode_sel=0 t_release=200n t_clk_stop=1 ref_sink=0
 .include harness.spice
 .csparam tclk={tclk}
 .csparam vdd={vdd}

@@ -3,7 +3,7 @@ Poira input-referred noise: column .noise and sampled kT/C estimated from a tran
 .include ../spice/poira_column.spice
 .include pixel.spice
 .include bias_source.spice
-.param tclk=40.69n mode_sel=0 t_release=200n t_clk_stop=1
+.param tclk=40.69n mode_sel=0 t_release=200n t_clk_stop=1 ref_sink=0
 .include harness.spice
 
 * Clock edge that starts conversion 8, the first sync comes 32 edges after t=0

@@ -6,7 +6,7 @@ Poira power-down: current into the channel with pd asserted
 
 * pd rises in the low half of a clk cycle in the middle of a conversion, and the
 * clock stops in that same cycle, so nothing but pd itself can stop the channel.
-.param tclk=40.69n mode_sel=0 t_release=200n
+.param tclk=40.69n mode_sel=0 t_release=200n ref_sink=0
 .param t_pd={149.2*tclk} t_clk_stop={149.25*tclk}
 .include harness.spice
 

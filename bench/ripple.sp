@@ -4,7 +4,7 @@ Poira ripple: threshold shift under 30 mVpp square supply ripple, read from the 
 .include pixel.spice
 .include bias_source.spice
 .include ripple.spice
-.param tclk=40.69n mode_sel=2 t_release=200n t_clk_stop=1
+.param tclk=40.69n mode_sel=2 t_release=200n t_clk_stop=1 ref_sink=0
 .include harness.spice
 .csparam tclk={tclk}
 .csparam vdd={vdd}

@@ -4,7 +4,7 @@ Poira ripple by full search: threshold without ripple and at eight ripple phases
 .include pixel.spice
 .include bias_source.spice
 .include ripple.spice
-.param tclk=40.69n mode_sel=4 t_release=200n t_clk_stop=1
+.param tclk=40.69n mode_sel=4 t_release=200n t_clk_stop=1 ref_sink=0
 .include harness.spice
 .csparam tclk={tclk}
 .csparam vdd={vdd}
