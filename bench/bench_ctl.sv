@@ -10,13 +10,14 @@ module bench_ctl (
 );
 
   // MODES
-  localparam logic [2:0] MODE_CHANNEL = 3'd0;
-  localparam logic [2:0] MODE_OFFSET  = 3'd1;
-  localparam logic [2:0] MODE_RIPPLE  = 3'd2;  // ripple read from the latch inputs
-  localparam logic [2:0] MODE_WAKE    = 3'd3;
-  localparam logic [2:0] MODE_SEARCH  = 3'd4;  // ripple by full search
-  localparam logic [2:0] MODE_RANDOM  = 3'd5;
-  localparam logic [2:0] MODE_UNRESET = 3'd6;  // wake-up pattern, pixel left unreset while powered down
+  localparam logic [2:0] MODE_CHANNEL  = 3'd0;
+  localparam logic [2:0] MODE_OFFSET   = 3'd1;
+  localparam logic [2:0] MODE_RIPPLE   = 3'd2;  // ripple read from the latch inputs
+  localparam logic [2:0] MODE_WAKE     = 3'd3;
+  localparam logic [2:0] MODE_SEARCH   = 3'd4;  // ripple by full search
+  localparam logic [2:0] MODE_RANDOM   = 3'd5;
+  localparam logic [2:0] MODE_UNRESET  = 3'd6;  // wake-up pattern, pixel left unreset while powered down
+  localparam logic [2:0] MODE_WAKE_LOW = 3'd7;  // wake-up pattern that starts on the low step
 
   // CONVERSION KINDS
   localparam logic [3:0] KIND_IDLE   = 4'd0;  // warm-up, and every conversion after done
@@ -78,7 +79,7 @@ module bench_ctl (
   logic [4:0] cycle, cycle_next;
   logic       sync_lost;
   logic       wake;
-  assign wake        = mode inside {MODE_WAKE, MODE_UNRESET};
+  assign wake        = mode inside {MODE_WAKE, MODE_UNRESET, MODE_WAKE_LOW};
   assign cycle_next  = sync ? 5'd1 : cycle + 5'd1;
   assign locked_next = (locked && !sync_lost) | sync;
 
@@ -140,9 +141,9 @@ module bench_ctl (
     return index[0] ? LOW_UV : HIGH_UV;
   endfunction
 
-  // The unreset wake-up pattern starts on the other step.
+  // The unreset and low wake-up patterns start on the other step.
   function automatic logic signed [15:0] wake_amp(input logic [7:0] index);
-    return index[0] ^ (mode == MODE_UNRESET) ? LOW_UV : HIGH_UV;
+    return index[0] ^ (mode inside {MODE_UNRESET, MODE_WAKE_LOW}) ? LOW_UV : HIGH_UV;
   endfunction
 
   initial begin
@@ -185,7 +186,7 @@ module bench_ctl (
   always_ff @(posedge clk) begin
     if (!locked) begin
       case (mode)
-        MODE_WAKE, MODE_UNRESET: col_amp <= wake_amp(conv);
+        MODE_WAKE, MODE_UNRESET, MODE_WAKE_LOW: col_amp <= wake_amp(conv);
         MODE_CHANNEL: col_amp <= pattern_amp(8'd0);
         MODE_RANDOM:  col_amp <= 16'sd0;
         default:      col_amp <= REF_UV;

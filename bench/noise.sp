@@ -50,7 +50,7 @@ iprobe_o4 0 xdut.outp pwl(0 0 {c_o4} 0 {c_o4+1n} {q_o4/4n} {c_o4+4n} {q_o4/4n} {
 * against the leakage at ff.
 inoise_bias array noise_ibias 1u
 xnoise_pixel noise_col array 0 0 0 0 pixel
-xnoise_sink noise_ibias noise_col array 0 0 0 array 0 column_sink
+xnoise_sink noise_ibias noise_col array 0 0 array 0 column_sink
 cnoise_wire noise_col 0 20f
 xnoise_caps noise_col noise_ref noise_gp noise_gn input_caps
 vnoise_ref noise_ref 0 dc 0.6 ac 1

@@ -6,16 +6,18 @@ Poira wake-up: first correct bit after a long reset, a settled power-down and pd
 
 * START
 * The run starts from the DC operating point of a long reset (starts 0 and 4, pd low) or of a
-* long power-down (starts 1 to 3, pd high), where the stage-1 gates have leaked to vss. Both
-* floating diffusions are held at their reset level while it is found, so each column sits where
-* its follower takes it with its sink off. Start 0 releases rst_n and then pulses pd eight times.
-* Starts 1 to 3 release pd once, with the pixels held in reset until the first sync (starts 1
-* and 3) or left unreset until the first conversion resets them (start 2, bench controller mode
-* 6). Starts 3 and 4 put the reference column on a sink that is on while pd is low (ref_sink = 1),
-* so in start 4 it runs through the long reset; start 4 releases rst_n once.
-* bench/wakeup_starts.sh reruns the deck from starts 1 to 4.
+* long power-down (starts 1, 2, 3 and 5, pd high), where the stage-1 gates have leaked to vss.
+* Both floating diffusions are held at their reset level while it is found, so each column sits
+* where its follower takes it with its sink off. Start 0 releases rst_n and then pulses pd eight
+* times. Starts 1, 2, 3 and 5 release pd once, with the pixels held in reset until the first sync
+* or left unreset until the first conversion resets them (start 2, bench controller mode 6).
+* Starts 3 to 5 put the reference column on a sink that is on while pd is low (ref_sink = 1), so
+* in start 4 it runs through the long reset; start 4 releases rst_n once. Start 5 is start 3
+* with the other step first (bench controller mode 7).
+* bench/wakeup_starts.sh reruns the deck from starts 1 to 5.
 .param start=0
-.param tclk=40.69n mode_sel={abs(start-2) < 0.5 ? 6 : 3} ref_sink={start > 2.5 ? 1 : 0} t_clk_stop=1
+.param tclk=40.69n mode_sel={abs(start-2) < 0.5 ? 6 : (start > 4.5 ? 7 : 3)} ref_sink={start > 2.5 ? 1 : 0}
+.param t_clk_stop=1
 .include harness.spice
 .ic v(xpixel.fd)={vdd} v(xref_pixel.fd)={vdd}
 
@@ -43,10 +45,10 @@ Poira wake-up: first correct bit after a long reset, a settled power-down and pd
 .param t_fall7={t_edge+(n_fall1+6*n_case+0.75)*tclk} t_rise7={t_edge+(n_fall1+6*n_case+n_run+0.75)*tclk}
 .param t_fall8={t_edge+(n_fall1+7*n_case+0.75)*tclk} t_rise8={t_edge+(n_fall1+7*n_case+n_run+0.75)*tclk}
 
-* Starts 1 to 4 release pd or rst_n 0.1 of a cycle after edge 4 (0.6 in start 2), and score
+* Starts 1 to 5 release pd or rst_n 0.1 of a cycle after edge 4 (0.6 in start 2), and score
 * five conversions.
 .param t_settled={t_edge+(abs(start-2) < 0.5 ? 4.6 : 4.1)*tclk}
-.param t_release={start < 0.5 ? 200n : (start > 3.5 ? t_settled : 0.5n)}
+.param t_release={start < 0.5 ? 200n : (abs(start-4) < 0.5 ? t_settled : 0.5n)}
 
 .csparam start={start}
 .csparam tclk={tclk}
@@ -78,7 +80,7 @@ vpd_pulses pd_pulses 0 pwl(0 0 {t_rise0-0.5n} 0 {t_rise0+0.5n} {vdd}
 + {t_fall7-0.5n} {vdd} {t_fall7+0.5n} 0 {t_rise7-0.5n} 0 {t_rise7+0.5n} {vdd}
 + {t_fall8-0.5n} {vdd} {t_fall8+0.5n} 0)
 vpd_settled pd_settled 0 pwl(0 {vdd} {t_settled-0.5n} {vdd} {t_settled+0.5n} 0)
-bpd pd 0 v = {start} < 0.5 ? v(pd_pulses) : ({start} > 3.5 ? 0 : v(pd_settled))
+bpd pd 0 v = {start} < 0.5 ? v(pd_pulses) : (abs({start}-4) < 0.5 ? 0 : v(pd_settled))
 
 .save v(pd) v(sync) v(dout) v(col_uv) v(col) v(ref) v(xdut.g1p) v(xdut.g1n)
 .save v(xdut.outp) v(xdut.outn) v(xdut.xcascade.xs1.s) v(xdut.decision)
@@ -123,6 +125,10 @@ while case lt cases
   if start eq 4
     let t_fall = t_settled
     set release = "rst_n after a long reset, reference sink on pd alone"
+  end
+  if start eq 5
+    let t_fall = t_settled
+    set release = "pd after a long power-down, pixels held in reset, reference sink on pd alone"
   end
   let sync_times = 0*vector(5)
   let correct = 0*vector(5)

@@ -2,9 +2,9 @@
 # Usage: wakeup_starts.sh   (post step of the wake-up bench, in its run folder)
 # Each start needs its own DC operating point, and a second transient in one ngspice session
 # leaves the co-simulated sequencer and bench controller out of step with their bridges. The
-# deck that signoff assembled is therefore run again from starts 1 to 4, each in its own
+# deck that signoff assembled is therefore run again from starts 1 to 5, each in its own
 # session. A figure printed here replaces the deck's own of that name, so the case lines and
-# wake_us of start 0 (run.log) are passed on with those of starts 1 to 4.
+# wake_us of start 0 (run.log) are passed on with those of starts 1 to 5.
 set -euo pipefail
 
 fail() {
@@ -30,7 +30,7 @@ relay() {
 [ -f run.log ] || fail "no run.log in $SIGNOFF_DIR"
 relay run.log 0
 
-for start in 1 2 3 4; do
+for start in 1 2 3 4 5; do
   deck=start$start.sp
   log=start$start.log
   sed "s/^\.param start=0\$/.param start=$start/" run.sp > "$deck"

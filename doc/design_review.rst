@@ -542,3 +542,14 @@ cascade or bias block was simulated in the review. The fix column says what the 
      - blocks wake-up
      - Ten-cycle wake-up clamp with a sink boost.
      - wakeup bench from three settled starts
+   * - 57
+     - The boost acted on col alone, so a reference column on a pd-switched sink read conversion 0
+       wrong with valid high.
+     - blocks wake-up
+     - Boost on both columns; sink tracks until valid.
+     - wakeup bench starts 3 to 5
+   * - 58
+     - The README did not say how the row logic must treat the pixels around a wake-up.
+     - minor
+     - Ports table states it.
+     - wakeup bench; scratch reruns (README)

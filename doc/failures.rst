@@ -927,6 +927,44 @@ power-down with the pixels held in reset or left unreset, and after the eight 20
 (wake-up bench, doc/runtime.rst). The wake-up bench now starts from those DC operating points, so
 the row holds the case.
 
+First conversions wrong with the reference column on a sink of its own
+------------------------------------------------------------------------
+
+The wake-up clamp's boost sat in the channel's sink, on col alone, and the benches gave the
+reference column a sink that followed the channel's own enable, hold and lift lines, which no user
+of the macro can reach. With the reference column on a 2 uA sink switched by pd alone (the same
+column_sink cell on its own 1 uA source, harness ref_sink = 1), conversion 0 read wrong with valid
+high: after a long power-down with the pixels held in reset (wake-up start 3) at tt (bits 0 0 1 0
+1 against 1 0 1 0 1) and ss (0 0 0 0 1), and after a long reset (start 4) at ff (scratch reruns of
+the assembled wake-up deck on the circuit of commit df51899). At tt the boost left col at 0.476 V
+at the end of the clamp, while ref rose to 1.055 V, and in conversion 0 the two stage-1 gates stood
+300 mV apart. We tried three changes, each on reruns of the assembled deck from start 3:
+
+- The boost moved to a cell of its own, wake_boost, with the same branch on col and on ref. Both
+  columns now left the clamp 2 mV apart at tt, but conversion 0 still read wrong in start 3 and
+  in start 4 at tt, ss and ff. The channel's sink holds its output gates from cycle 4 of each
+  conversion. In conversion 0 the columns were still falling from the replay (38 mV from cycle 0
+  to cycle 4 at tt, against a rise of 4 mV in conversion 1), and the held gates stood 2.5 mV below
+  the mirror gate (0.4 mV in conversion 1). col then settled towards its lower current through
+  both fires, and col - ref moved by +0.11 mV from cycle 10 to cycle 16, where the 700 uV step
+  against the 500 uV reference should move it by -0.2 mV. With the reference sink held like the
+  channel's (start 1), both currents moved alike and col - ref moved by -0.17 mV.
+- The boost ended 2 or 4 cycles before the clamp (its gate switched by time in a scratch deck, tt).
+  The columns left the clamp higher, and conversion 0 still read wrong, with the same fall of the
+  columns in its cycles 0 to 8.
+- A capacitor on the sink's held output gates (scratch, tt). 1 pF read right, but left col 1.8 mV
+  above ref and the stage-1 gates 17.6 mV apart in conversion 0. 3 pF slowed the sink's start so
+  that col stood 68 mV above ref in conversion 0, and the bits read wrong.
+
+Fix: the boost on both columns (the first change), and the sink's output gates follow its mirror
+gate through the wake-up stretch and conversion 0, until valid rises, so the channel's sink and a
+reference sink that is never held settle alike. A NAND of the dio1 line and valid in the phase
+drivers makes that line (track_p), and the benches' reference sink follows it. In the scratch
+deck with the same line made by time, col - ref moved by -0.235 mV between the fires of conversion
+0 at tt. Every release of the wake-up bench, now fourteen in six starts, reads right from
+conversion 0 at tt, ss and ff, the worst first correct bit 2.40 us after its release (doc/runtime.rst).
+The NAND and the boost on ref add 0.21 and 0.17 nA to the power-down current at ff (19.5 nA).
+
 Bench and simulator failures
 ----------------------------
 

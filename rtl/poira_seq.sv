@@ -7,8 +7,8 @@ module poira_seq (
     output logic [31:0] phase
 );
 
-    localparam int WAKE_CLAMP   = 10;    // stage-1 gates pulled up onto their diodes, sink boosted
-    localparam int WAKE_DECAY   = 2;     // diodes alone, while the column recovers from the boost
+    localparam int WAKE_CLAMP   = 10;    // stage-1 gates pulled up onto their diodes, columns boosted
+    localparam int WAKE_DECAY   = 2;     // diodes alone, while the columns recover from the boost
     localparam int WAKE_REPLAY  = 13;    // cycles 19 to 31 of the table
     localparam int WAKE_STRETCH = WAKE_CLAMP + WAKE_DECAY + WAKE_REPLAY;
     localparam int WAKE_WIDTH   = $clog2(WAKE_STRETCH + 1);
@@ -120,12 +120,14 @@ module poira_seq (
         table_row = row;
     endfunction
 
-    // A long power-down leaves the stage-1 gates near vss and the column high, and a diode can only
+    // A long power-down leaves the stage-1 gates near vss and the columns high, and a diode can only
     // settle them from above. The stretch therefore first pulls the gates up onto their diodes with
-    // the source at vss, while the sink takes its boost current (hold and lift together) to bring
-    // the column down. The diodes then hold the gates alone while the column recovers, and cycles
-    // 19 to 31 of the table follow with no fire, latch or transfer, so the first conversion starts
-    // from the same pre-resets and settles as every later one.
+    // the source at vss, while a boost branch on each column (on while PUP1 and DIO1 are both on)
+    // brings both columns down. The diodes then hold the gates alone while the columns recover, and
+    // cycles 19 to 31 of the table follow with no fire, latch or transfer, so the first conversion
+    // starts from the same pre-resets and settles as every later one. VALID stays low through the
+    // stretch and the first conversion, and the phase drivers keep the sink's output gates
+    // following its mirror gate until it rises.
     localparam logic [31:0] WAKE_CLAMP_ROW = PHASE_OFF | (32'd1 << SINK_ON) | (32'd1 << EQ1) | (32'd1 << DIO1);
     localparam logic [4:0]  REPLAY_BEFORE  = 5'(31 - WAKE_REPLAY);   // cycle before the first replayed one
 

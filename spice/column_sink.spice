@@ -1,4 +1,4 @@
-.subckt column_sink ibias col en en_b hold lift vdd vss
+.subckt column_sink ibias col en en_b hold vdd vss
 
 * DIODE SWITCH
 xm1 ibias en diode_mid vss sg13_lv_nmos w=0.3u l=0.13u $ carries no dc current, stacked for low leakage
@@ -14,8 +14,10 @@ xm6 ref_mid gate ref_foot vss sg13_lv_nmos w=0.7u l=3u
 xm7 ref_foot en vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * HOLD
-* The output gates are held while the stage-1 diode is open, which spans both samples of the
-* column, so the noise of the reference side is the same in both and drops out.
+* The output gates are held while hold is low, from the stage-1 diode opening until it closes,
+* which spans both samples of the column, so the noise of the reference side is the same in both
+* and drops out. After a release they follow the mirror gate until the first bit is valid: a sink
+* held while it still settles moves its column against a reference column whose sink is not held.
 xm14 gate hold gate_out vss sg13_lv_nmos w=0.3u l=0.13u
 xm15 gate_out en_b clamp_mid vss sg13_lv_nmos w=0.3u l=0.13u $ stacked, so the held gates droop little at ff
 xm16 clamp_mid en_b vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -28,14 +30,6 @@ xm11 out_mid gate_out out_foot vss sg13_lv_nmos w=0.7u l=3u
 xm12 out_foot en vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum L footer cuts the off-state leakage of the long devices
 xm13 out_foot en vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* WAKE-UP BOOST
-* Pulls another 10 to 18 uA while lift and hold are both high, which happens only in the wake-up
-* stretch. The column then gives up within a few cycles the charge that a long power-down left on
-* the input capacitor. lift sits at the column end, so the cycle-24 closing of hold in every
-* conversion moves no charge from the column.
-xm17 col lift boost_mid vss sg13_lv_nmos w=0.3u l=2.4u $ long, its saturation current is the boost
-xm18 boost_mid hold vss vss sg13_lv_nmos w=0.3u l=0.13u
-
 * WIRE LOAD ESTIMATE
 cw1 diode_mid vss 1f
 cw2 gate vss 2f
@@ -45,6 +39,5 @@ cw5 out_mid vss 3f
 cw6 out_foot vss 2f
 cw7 gate_out vss 5f
 cw8 clamp_mid vss 0.5f
-cw9 boost_mid vss 0.5f
 
 .ends column_sink

@@ -220,6 +220,11 @@ def test_wake_pattern_across_power_down(library, tmp_path):
     check_wake_pattern(run_wake_pattern(tmp_path, 3), first=700, reset_fall_cycle=1, gap_reset=1)
 
 
+def test_low_wake_pattern_across_power_down(library, tmp_path):
+    # As the wake-up pattern, held in reset through the power-down, but starting on the low step.
+    check_wake_pattern(run_wake_pattern(tmp_path, 7), first=300, reset_fall_cycle=1, gap_reset=1)
+
+
 def test_unreset_wake_pattern_across_power_down(library, tmp_path):
     # The pixel is not reset from the power-down until cycles 19 and 20 of the first conversion.
     check_wake_pattern(run_wake_pattern(tmp_path, 6), first=300, reset_fall_cycle=21, gap_reset=0)

@@ -30,9 +30,10 @@ def test_starts_pass_on_their_figures(tmp_path):
     assert proc.returncode == 0, proc.stderr
     lines = proc.stdout.splitlines()
     assert [line.split(":")[0] for line in lines if line.startswith("start")] == \
-        ["start 0 case 0", "start 1 case 0", "start 2 case 0", "start 3 case 0", "start 4 case 0"]
+        ["start 0 case 0", "start 1 case 0", "start 2 case 0", "start 3 case 0", "start 4 case 0",
+         "start 5 case 0"]
     figures = [float(value) for value in re.findall(r"^wake_us = (\S+)$", proc.stdout, re.MULTILINE)]
-    assert figures == [2, 3, 4, 5, 6]
+    assert figures == [2, 3, 4, 5, 6, 7]
 
 
 # Each broken input must stop the script before it prints any figure.

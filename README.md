@@ -22,16 +22,19 @@ stage before drops its outputs furthest. Stage 2 ends its diode reset above 5 UT
 corner, out of triode. In a scratch run it stored 92.6 % (ff) and 94.5 % (tt) of a threshold
 difference planted on it. A cascoded NMOS sink biases the pixel source follower. Its output gates
 are held from the stage-1 diode opening until that diode closes again, so the noise of its
-reference side drops out of the two fires. A SystemVerilog sequencer makes the phases from the row
+reference side drops out of the two fires. After a release of pd or rst_n they follow the mirror
+gate until valid rises, because a sink held while it still settles moves col against a reference
+column whose own sink is never held. A SystemVerilog sequencer makes the phases from the row
 clock.
 
-A long power-down or reset lets the stage-1 gates leak to vss while the column rises with the sink
-off, and a diode reset can only settle the gates from above. After a release of pd or rst_n the
-sequencer therefore first pulls the stage-1 gates onto their diodes for ten cycles, with their
-source at vss, while the sink adds a boost of 10 to 18 uA to bring the column down. The diodes then
-hold the gates alone for two cycles, and the end of a conversion (cycles 19 to 31) is replayed
-with no fire, latch or transfer. The first conversion therefore starts from the state of every
-later one, whatever level the gates had leaked to, and its bit comes 2.40 us after the release.
+A long power-down or reset lets the stage-1 gates leak to vss while the columns rise with their
+sinks off, and a diode reset can only settle the gates from above. After a release of pd or rst_n
+the sequencer therefore first pulls the stage-1 gates onto their diodes for ten cycles, with their
+source at vss, while a boost branch on each of col and ref (wake_boost) pulls another 10 to 18 uA
+to bring both columns down, whatever sink the reference column has. The diodes then hold the gates
+alone for two cycles, and the end of a conversion (cycles 19 to 31) is replayed with no fire, latch
+or transfer. The first conversion therefore starts from the state of every later one, whatever
+level the gates had leaked to, and its bit comes 2.40 us after the release.
 
 ```
  pixel (bench)        +------------------------------ poira_column --------------------------------+
@@ -50,13 +53,13 @@ later one, whatever level the gates had leaked to, and its bit comes 2.40 us aft
 |---|---|---|
 | vdd, vss | supply | 1.2 V, shared by the analog blocks, the phase drivers and the sequencer |
 | col | inout | column line, 0.3 to 1.0 V; the sink pulls 2 uA from it |
-| ref | in | reference column; it must have the source impedance of col (a dark column with its own 2 uA sink) |
+| ref | in | reference column; it must have the source impedance of col: a dark column with its own 2 uA sink, which must be on while pd is low (a sink switched by pd alone will do) and which needs no wake-up boost, because the channel pulls that from ref itself |
 | ibias | in | 1 uA into the sink's diode, which also sets the cascode bias (about 40 nA from vdd at tt) and the park level (about 13 nA); disconnected in power-down, so a bias source left on carries no current |
 | clk | in | row clock, 32 cycles a conversion (24.576 MHz at 768 kS/s) |
 | rst_n | in | sequencer reset, asynchronous assert, synchronous release; hold it low until vdd is within 1.08 to 1.32 V |
-| pd | in | power-down, active high, takes effect without a clock edge |
+| pd | in | power-down, active high, takes effect without a clock edge. Around a release of pd or rst_n the row logic may hold the pixels in reset until the first sync, reset them once in the wake-up stretch, or leave them unreset until conversion 0 resets them, and every bit reads right from conversion 0 (wake-up bench and scratch runs, below). After a supply power-up it must reset them once before conversion 0, because a diffusion that was never reset leaves its column out of range |
 | dout | out | bit of the last conversion, 1 when the column fell by more than the reference |
-| valid | out | high from the first bit after reset or wake-up, which the wake-up bench reads right after every release |
+| valid | out | low through the wake-up stretch and conversion 0, high from conversion 0's bit (2.40 us after a release) on, which the wake-up bench reads right after every one of its releases |
 | sync | out | one clk pulse in cycle 0 of each conversion; the row logic transfers in cycle 12 and resets the pixel in cycles 19 and 20 |
 
 ## Results
@@ -70,9 +73,9 @@ is drawn or extracted yet.
 |---|---|---|---|---|---|
 | function_tt, bits wrong of 100 | 0 | 0 | | | met |
 | decisions, bits wrong of 100 | 0 | 0 | 0 | 0 | met |
-| active_power | 3 uW at tt | 2.90 uW | (1.87) | (4.03) | met |
-| powerdown, vdd + ibias + col + ref | 20 nA | 2.35 nA | 1.67 nA | 19.1 nA | met |
-| wakeup, worst of eleven releases | 2.6 us | 2.40 us | 2.40 us | 2.40 us | met |
+| active_power | 3 uW at tt | 2.91 uW | (1.89) | (4.05) | met |
+| powerdown, vdd + ibias + col + ref | 20 nA | 2.36 nA | 1.68 nA | 19.5 nA | met |
+| wakeup, worst of fourteen releases | 2.6 us | 2.40 us | 2.40 us | 2.40 us | met |
 | noise of the channel, estimate | 100 uVrms | 80.6 | 95.0 | 88.8 | met |
 | offset, mean + 3 sigma of 20 samples | 150 uV | 285 | 449 | 575 | missed, open (make mc) |
 | ripple, worst of 10 samples | 100 uV | | | | open, not run on this design (make mc) |
@@ -92,17 +95,30 @@ The ripple bench was last run on the double-fire design before the cascodes (wor
 92.6 and 89.9 uV at tt, ss and ff, read inside the latch-input chords; doc/runtime.rst), and the
 row stays open.
 
-The wake-up row is the worst of eleven releases, each scored on its first five conversions. Three
-start from the DC operating point, where the stage-1 gates sit a few mV above vss and each column
-sits where its follower takes it with the sink off (0.99 V at tt): a release of rst_n after a long
-reset, and two releases of pd after a long power-down, one with the pixels held in reset and one
-with them left unreset until the first conversion resets them. The other eight release pd after
-20 us at four clk phases and with both step orders. Every bit is right from conversion 0 at tt, ss
-and ff and at the eight crossings of bench/crossings.toml (doc/runtime.rst). In scratch runs a
-supply ramp of 20 ns with rst_n following the supply read right from conversion 0 at tt, ss and
-ff, with its first bit 2.38 us after the ramp started. With a 20 us ramp at ss the sequencer
-starts at half supply, and conversion 1 reads wrong at 0.74 V with valid high, so rst_n must be
-held low until vdd is in range.
+The wake-up row is the worst of fourteen releases, each scored on its first five conversions.
+Six start from the DC operating point, where the stage-1 gates sit a few mV above vss and each
+column sits where its follower takes it with its sink off (0.99 V at tt). With the reference
+column's sink following the channel's own sink lines, these are a release of rst_n after a long
+reset, and two releases of pd after a long power-down, one with the pixels held in reset until the
+first sync and one with them left unreset, their diffusions still at the reset level, until the
+first conversion resets them. With the reference column on a 2 uA sink switched by pd alone, they
+are a release of rst_n after a long reset, through which that sink stays on, and a release of pd
+after a long power-down with the pixels held in reset, once with each step first. The other eight
+release pd after 20 us at four clk phases and with both step orders. Every bit is right from
+conversion 0 at tt, ss and ff (doc/runtime.rst). In scratch reruns of the assembled deck at tt, ss
+and ff, three more ways of handling the pixels also read right from conversion 0: the pixels left
+unreset with each diffusion where the long power-down leaves it, and both pixels reset once in the
+stretch (two cycles, twelve cycles before conversion 0) after a long power-down or after a long
+reset. Every release also reads right from conversion 0 at the eight crossings of
+bench/crossings.toml (doc/runtime.rst). In scratch runs of the design before the boost on ref, a supply
+ramp of 20 ns with rst_n following the supply read right from conversion 0 at tt, ss and ff, with
+its first bit 2.38 us after the ramp started, and with a 20 us ramp at ss the sequencer started at
+half supply and conversion 1 read wrong at 0.74 V with valid high, so rst_n must be held low until
+vdd is in range.
+
+Conversion 0 after a release runs with the sink's output gates following its mirror gate, and its
+noise is higher than that of the row: 102.8, 119.3 and 109.8 uVrms at tt, ss and ff, from scratch
+runs of the noise deck with the gates following (schematic). It is listed in signoff/pending.
 
 The noise row is the channel's own input-referred noise, estimated from .noise of the column and
 the sampled kT/C and partition charges of the transient: the sink and input capacitors between
@@ -181,7 +197,7 @@ ngspice. Every bench sets a breakpoint after each rising clk crossing and runs w
 3e-16 C, below the charge of every latch and flip-flop node; without these the runs stopped now
 and then with "timestep too small" (doc/failures.rst). The benches start from zero with `uic`,
 except the wake-up bench, which starts from the DC operating point of a long reset or power-down.
-Its three starts run in ngspice sessions of their own, the later two from its post step
+Its six starts run in ngspice sessions of their own, the later five from its post step
 (bench/wakeup_starts.sh), because the co-simulated models keep their state across a second
 transient in one session.
 
