@@ -12,12 +12,13 @@ each on a machine with 8 cores, which is close to their CPU time.
 CI
 --
 
-The last CI run, `bash .ci/run` in a sibling clone ../ci-check of commit ebaf3a2 (the wake-up clamp
-and sink boost, the wake-up bench with its three starts) with an empty HOME and nothing else
-running, took 11 minutes 1 second on 8 cores and 63.4 CPU-minutes (user and system time of the
-whole run, with the build and 125 pytest cases beside signoff, pytest in 137 s), exit 0. Its last
-lines were LOCK PASS (2 of 2), spec OPEN (6 of 14), faults PASS (1 of 1) and SIGNOFF OPEN. The
-seconds of each ngspice run, from the times of its run folder's files:
+The last CI run, `bash .ci/run` in a sibling clone ../ci-check of commit e8e77db (the wake-up
+boost on both columns, the sink tracking until valid, the wake-up bench with its six starts) with
+an empty HOME and nothing else running, took 15 minutes 46 seconds on 8 cores and 91.7
+CPU-minutes (user and system time of the whole run, with the build and 126 pytest cases beside
+signoff, pytest in 129 s), exit 0. Its last lines were LOCK PASS (2 of 2), spec OPEN (6 of 14),
+faults PASS (1 of 1) and SIGNOFF OPEN. The seconds of each ngspice run, from the times of its run
+folder's files:
 
 .. list-table::
    :header-rows: 1
@@ -27,36 +28,43 @@ seconds of each ngspice run, from the times of its run folder's files:
      - ss
      - ff
    * - channel (105 conversions)
-     - 619
-     - 597
-     - 603
-   * - wakeup (start 0, eleven releases in all)
-     - 436
-     - 416
-     - 422
-   * - wakeup starts 1 and 2 (post step)
-     - 67
-     - 68
-     - 68
+     - 865
+     - 799
+     - 831
+   * - wakeup (start 0, nine releases)
+     - 588
+     - 584
+     - 594
+   * - wakeup starts 1 to 5 (post step)
+     - 206
+     - 209
+     - 204
    * - noise
-     - 61
-     - 62
-     - 58
+     - 83
+     - 81
+     - 74
    * - powerdown
-     - 28
-     - 27
-     - 28
+     - 34
+     - 38
+     - 36
 
-The machine ran the benches 2.4 to 2.9 times faster than in the CI runs below (the channel bench
-597 to 619 s against 1570 to 1650 s), so CPU-minutes from different days do not compare. The two
-extra wake-up starts add 67 s to the wake-up bench's 436 s at tt, about 15 %. The run is within
-both budgets on this machine today. At the speed of the 155.7 CPU-minute run below it would take
-roughly 2.5 times as long, about 160 CPU-minutes, over the budget of 150. Three earlier CI runs of
-the same circuits took 11 minutes 15 seconds and 64.2 CPU-minutes (commit 1b7c375) and 11 minutes
-54 seconds and 67.3 CPU-minutes (commit aad66a4), both with the same figures, and 11 minutes 56
-seconds and 68.5 CPU-minutes (commit 20edab3, without the shunts of the wake-up deck).
+The machine ran the channel bench about 1.35 times slower than in the run of commit ebaf3a2 below
+(865 s against 619 s at tt), so CPU-minutes from different days do not compare. The three new
+wake-up starts add about 120 s to the post step at each corner. The run is within both budgets on
+this machine. At the speed of the 155.7 CPU-minute run below (channel bench 1619 s at tt, 1.87
+times slower) it would take about 170 CPU-minutes, over the budget of 150; a host 1.75 times slower
+than this one would need about 160.
 
-The CI run before, `bash .ci/run` in a sibling clone ../ci-check of commit b804a26 (the same
+The CI run before, `bash .ci/run` in a sibling clone ../ci-check of commit ebaf3a2 (the wake-up
+clamp and sink boost, the wake-up bench with its three starts) with an empty HOME and nothing else
+running, took 11 minutes 1 second on 8 cores and 63.4 CPU-minutes, exit 0, with the same last
+lines. Its channel bench took 619, 597 and 603 s, its wake-up bench 436, 416 and 422 s with 67, 68
+and 68 s of post step. Three earlier CI runs of the same circuits took 11 minutes 15 seconds and
+64.2 CPU-minutes (commit 1b7c375) and 11 minutes 54 seconds and 67.3 CPU-minutes (commit
+aad66a4), both with the same figures, and 11 minutes 56 seconds and 68.5 CPU-minutes (commit
+20edab3, without the shunts of the wake-up deck).
+
+The CI run before those, `bash .ci/run` in a sibling clone ../ci-check of commit b804a26 (the same
 circuits and Makefile as below, with ../shared resolving) and an empty HOME, took 22 minutes 27
 seconds on 8 cores and 119.8 CPU-minutes, exit 0. Its last lines were LOCK PASS (2 of 2), spec OPEN (6 of 14),
 faults PASS (1 of 1) and SIGNOFF OPEN. It is within both budgets, while the two runs below, on the
@@ -236,11 +244,10 @@ they cannot join CI within its 150 CPU-minutes at this cost a conversion.
 Corner crossings
 ----------------
 
-The design with the wake-up clamp and sink boost (commit aad66a4, schematic) ran outside CI at
-the four crossings below and at four more, where the first conversions after a long reset had
-read wrong before the clamp: `signoff sim -j 7 bench/crossings.toml wakeup powerdown noise
---corner ff_low,ss_high,ss_bcs,ff_wcs,sf_mid,fs_mid,ss_hot,ff_cold`, then the channel bench at
-the first four and ss_hot. Every wake-up case read right from conversion 0, and every channel run
+The design with the wake-up boost on both columns and the sink tracking until valid (commit
+e8e77db, schematic) ran outside CI at eight crossings: `signoff sim -j 8 bench/crossings.toml
+wakeup channel noise powerdown --corner ff_low,ss_high,ss_bcs,ff_wcs,sf_mid,fs_mid,ss_hot,ff_cold`.
+Every one of the fourteen wake-up releases read right from conversion 0, and every channel run
 read no bit wrong:
 
 .. list-table::
@@ -248,58 +255,63 @@ read no bit wrong:
 
    * - Crossing
      - Process, supply, temperature, passives
-     - Wake-up, worst of 11 (us)
+     - Wake-up, worst of 14 (us)
      - Power-down (nA)
      - Noise of the channel (uVrms)
      - Bits wrong of 100
    * - ff_low
      - ff, 1.08 V, 85 C, bcs
      - 2.40
-     - 15.3
+     - 15.6
      - 117.6 (missed)
      - 0
    * - ss_high
      - ss, 1.32 V, 0 C, wcs
      - 2.40
-     - 1.65
+     - 1.66
      - 66.6
      - 0
    * - ss_bcs
      - ss, 1.08 V, 0 C, bcs
      - 2.40
      - 1.65
-     - 88.9
+     - 89.0
      - 0
    * - ff_wcs
      - ff, 1.32 V, 85 C, wcs
      - 2.40
-     - 18.9
+     - 19.3
      - 92.2
      - 0
    * - sf_mid
      - sf, 1.20 V, 27 C
      - 2.40
-     - 2.04
-     - 80.1
-     - not run
+     - 2.05
+     - 80.0
+     - 0
    * - fs_mid
      - fs, 1.20 V, 27 C
      - 2.40
-     - 2.84
+     - 2.86
      - 82.2
-     - not run
+     - 0
    * - ss_hot
      - ss, 1.08 V, 85 C, wcs
      - 2.40
-     - 2.37
+     - 2.38
      - no figure
      - 0
    * - ff_cold
      - ff, 1.32 V, 0 C, bcs
      - 2.40
-     - 5.06
+     - 5.10
      - 66.9
-     - not run
+     - 0
+
+The design before, with the clamp and the boost in the sink (commit aad66a4), read the same
+wake-up figures at these crossings, noise figures within 0.1 uVrms, and up to 0.4 nA less
+power-down current (18.9 nA at ff_wcs); its channel bench was run at ff_low, ss_high, ss_bcs,
+ff_wcs and ss_hot only.
 
 The noise at ff with 1.08 V still misses the row (noise_ff_low in signoff/pending). At ss with
 85 C the noise bench stops at its check that each stage at least doubles the gain before it:

@@ -76,11 +76,11 @@ is drawn or extracted yet.
 | active_power | 3 uW at tt | 2.91 uW | (1.89) | (4.05) | met |
 | powerdown, vdd + ibias + col + ref | 20 nA | 2.36 nA | 1.68 nA | 19.5 nA | met |
 | wakeup, worst of fourteen releases | 2.6 us | 2.40 us | 2.40 us | 2.40 us | met |
-| noise of the channel, estimate | 100 uVrms | 80.6 | 95.0 | 88.8 | met |
+| noise of the channel, estimate | 100 uVrms | 80.7 | 95.0 | 88.8 | met |
 | offset, mean + 3 sigma of 20 samples | 150 uV | 285 | 449 | 575 | missed, open (make mc) |
 | ripple, worst of 10 samples | 100 uV | | | | open, not run on this design (make mc) |
 | decisions at 1.3 MS/s (stretch) | 0 | | | | stretch, not run on this design |
-| noise of the channel (stretch) | 75 uVrms | 80.6 | 95.0 | 88.8 | stretch, missed |
+| noise of the channel (stretch) | 75 uVrms | 80.7 | 95.0 | 88.8 | stretch, missed |
 | model, sequencer bench and flow | | | | | not built yet |
 
 The offset samples have a sigma of 86, 129 and 181 uV at tt, ss and ff. The design before the
@@ -128,7 +128,7 @@ pixel's follower is not part of the channel and is printed apart by the same ben
 
 | Noise (uVrms, schematic, last CI run) | tt | ss | ff |
 |---|---|---|---|
-| channel (the row) | 80.6 | 95.0 | 88.8 |
+| channel (the row) | 80.7 | 95.0 | 88.8 |
 | bench pixel follower | 100.4 | 96.8 | 120.8 |
 | total at the input | 128.8 | 135.6 | 150.0 |
 
