@@ -57,7 +57,7 @@ level the gates had leaked to, and its bit comes 2.40 us after the release.
 | ibias | in | 1 uA into the sink's diode, which also sets the cascode bias (about 40 nA from vdd at tt) and the park level (about 13 nA); disconnected in power-down, so a bias source left on carries no current |
 | clk | in | row clock, 32 cycles a conversion (24.576 MHz at 768 kS/s) |
 | rst_n | in | sequencer reset, asynchronous assert, synchronous release; hold it low until vdd is within 1.08 to 1.32 V |
-| pd | in | power-down, active high, takes effect without a clock edge. Around a release of pd or rst_n the row logic may hold the pixels in reset until the first sync, reset them once in the wake-up stretch, or leave them unreset until conversion 0 resets them, and every bit reads right from conversion 0 (wake-up bench and scratch runs, below). After a supply power-up it must reset them once before conversion 0, because a diffusion that was never reset leaves its column out of range |
+| pd | in | power-down, active high, takes effect without a clock edge. The row logic must hold the pixels in reset while pd or rst_n is asserted and until the first sync; then every bit reads right from conversion 0 (wake-up bench). Pixels left unreset through a long power-down read the first conversions wrong with valid high, even when reset once in the wake-up stretch (scratch runs, below) |
 | dout | out | bit of the last conversion, 1 when the column fell by more than the reference |
 | valid | out | low through the wake-up stretch and conversion 0, high from conversion 0's bit (2.40 us after a release) on, which the wake-up bench reads right after every one of its releases |
 | sync | out | one clk pulse in cycle 0 of each conversion; the row logic transfers in cycle 12 and resets the pixel in cycles 19 and 20 |
@@ -105,16 +105,21 @@ first conversion resets them. With the reference column on a 2 uA sink switched 
 are a release of rst_n after a long reset, through which that sink stays on, and a release of pd
 after a long power-down with the pixels held in reset, once with each step first. The other eight
 release pd after 20 us at four clk phases and with both step orders. Every bit is right from
-conversion 0 at tt, ss and ff (doc/runtime.rst). In scratch reruns of the assembled deck at tt, ss
-and ff, three more ways of handling the pixels also read right from conversion 0: the pixels left
-unreset with each diffusion where the long power-down leaves it, and both pixels reset once in the
-stretch (two cycles, twelve cycles before conversion 0) after a long power-down or after a long
-reset. Every release also reads right from conversion 0 at the eight crossings of
-bench/crossings.toml (doc/runtime.rst). In scratch runs of the design before the boost on ref, a supply
-ramp of 20 ns with rst_n following the supply read right from conversion 0 at tt, ss and ff, with
-its first bit 2.38 us after the ramp started, and with a 20 us ramp at ss the sequencer started at
-half supply and conversion 1 read wrong at 0.74 V with valid high, so rst_n must be held low until
-vdd is in range.
+conversion 0 at tt, ss and ff, and at the eight crossings of bench/crossings.toml
+(doc/runtime.rst).
+
+Scratch reruns of the assembled deck at tt, ss and ff tried other ways of handling the pixels,
+with the reference sink following the channel's lines. Both pixels left unreset through a long
+power-down, each diffusion where the power-down leaves it, read wrong with valid high: with no
+reset before conversion 0's own, conversions 0 and 2 at tt and ff and conversion 0 at ss; with one
+reset of two cycles in the stretch, twelve cycles before conversion 0, conversion 0 at tt and
+conversion 1 at ff (ss read right). With the diffusions at their reset level at the release (set
+by an initial condition), one such reset in the stretch read right from conversion 0 after a long
+power-down and after a long reset.
+In scratch runs of the design before the boost on ref, a supply ramp of 20 ns with rst_n following
+the supply read right from conversion 0 at tt, ss and ff, with its first bit 2.38 us after the
+ramp started, and with a 20 us ramp at ss the sequencer started at half supply and conversion 1
+read wrong at 0.74 V with valid high, so rst_n must be held low until vdd is in range.
 
 Conversion 0 after a release runs with the sink's output gates following its mirror gate, and its
 noise is higher than that of the row: 102.8, 119.3 and 109.8 uVrms at tt, ss and ff, from scratch
