@@ -48,6 +48,10 @@ folder's files:
      - 38
      - 36
 
+A second CI run the same way, of commit 712fdad (the same circuits and benches, with the README
+and doc/runtime.rst changed), took 14 minutes 53 seconds and 86.9 CPU-minutes, exit 0, with the
+same last lines and figures.
+
 The machine ran the channel bench about 1.35 times slower than in the run of commit ebaf3a2 below
 (865 s against 619 s at tt), so CPU-minutes from different days do not compare. The three new
 wake-up starts add about 120 s to the post step at each corner. The run is within both budgets on
