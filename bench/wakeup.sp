@@ -110,25 +110,20 @@ while case lt cases
     let phase = 0.25*floor((case - 1)/2)
     set release = "pd after 20 us, $&phase tclk after a clk edge"
   end
-  if start eq 1
+  if start gt 0
     let t_fall = t_settled
+  end
+  if start eq 1
     set release = "pd after a long power-down, pixels held in reset"
   end
   if start eq 2
-    let t_fall = t_settled
     set release = "pd after a long power-down, pixels unreset"
   end
-  if start eq 3
-    let t_fall = t_settled
+  if start eq 3 or start eq 5
     set release = "pd after a long power-down, pixels held in reset, reference sink on pd alone"
   end
   if start eq 4
-    let t_fall = t_settled
     set release = "rst_n after a long reset, reference sink on pd alone"
-  end
-  if start eq 5
-    let t_fall = t_settled
-    set release = "pd after a long power-down, pixels held in reset, reference sink on pd alone"
   end
   let sync_times = 0*vector(5)
   let correct = 0*vector(5)
