@@ -50,7 +50,10 @@ folder's files:
 
 A second CI run the same way, of commit 712fdad (the same circuits and benches, with the README
 and doc/runtime.rst changed), took 14 minutes 53 seconds and 86.9 CPU-minutes, exit 0, with the
-same last lines and figures.
+same last lines and figures. A third, of commit 24118a2 (the wake-up deck's release labels set in
+fewer blocks, the boost cell's second port renamed), took 13 minutes 12 seconds and 76.7
+CPU-minutes (channel bench 709 s at tt), exit 0, with the same last lines, figures and fourteen
+wake-up case lines right from conversion 0 at tt, ss and ff.
 
 The machine ran the channel bench about 1.35 times slower than in the run of commit ebaf3a2 below
 (865 s against 619 s at tt), so CPU-minutes from different days do not compare. The three new
