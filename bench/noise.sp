@@ -10,6 +10,7 @@ Poira input-referred noise: column .noise and sampled kT/C estimated from a tran
 .param t_last={tclk/2 + 32*tclk + 7*32*tclk}
 .csparam tclk={tclk}
 .csparam t_last={t_last}
+.csparam vdd={vdd}
 
 * SUPPLY
 vsupply supply 0 {vdd}
@@ -45,12 +46,14 @@ iprobe_o4 0 xdut.outp pwl(0 0 {c_o4} 0 {c_o4+1n} {q_o4/4n} {c_o4+4n} {q_o4/4n} {
 * COLUMN LINE FOR .NOISE
 * The sink takes an ideal 1 uA, so the bench bias source adds no noise. Noiseless 1 nS
 * transconductors hold the floating diffusion and the gate nodes at the levels the transient
-* gives, and leave them floating in the column band as they are when sampled. The sink's output
-* gates are held through both samples, so a stronger one holds them at their transient level
-* against the leakage at ff.
+* gives, and leave them floating in the column band as they are when sampled. The sink's hold
+* input (vnoise_track) is set for each case to what the channel's track line does across the two
+* fires in the transient: low all through, the held gates, which a stronger transconductor holds at
+* their transient level against the leakage at ff; high at any time, the gates following.
 inoise_bias array noise_ibias 1u
 xnoise_pixel noise_col array 0 0 0 0 pixel
-xnoise_sink noise_ibias noise_col array 0 0 array 0 column_sink
+xnoise_sink noise_ibias noise_col array 0 noise_track array 0 column_sink
+vnoise_track noise_track 0 0
 cnoise_wire noise_col 0 20f
 xnoise_caps noise_col noise_ref noise_gp noise_gn input_caps
 vnoise_ref noise_ref 0 dc 0.6 ac 1
@@ -63,7 +66,7 @@ gnoise_hold xnoise_sink.gate_out 0 xnoise_sink.gate_out noise_hold_level 100n
 vnoise_hold noise_hold_level 0 0.4
 
 .control
-save v(sync) v(col) v(ref) v(kelvin) v(xpixel.fd) v(xdut.drx1_n) v(xdut.drn1_n) v(xdut.xsink.gate_out)
+save v(sync) v(col) v(ref) v(kelvin) v(xpixel.fd) v(xdut.drx1_n) v(xdut.drn1_n) v(xdut.xsink.gate_out) v(xdut.track_p)
 save v(xdut.g1p) v(xdut.g1n) v(xdut.xcascade.o1p) v(xdut.xcascade.o1n)
 save v(xdut.xcascade.g2p) v(xdut.xcascade.g2n) v(xdut.xcascade.xs2.s) v(xdut.xcascade.o2p) v(xdut.xcascade.o2n)
 save v(xdut.xcascade.g3p) v(xdut.xcascade.g3n) v(xdut.xcascade.xs3.s) v(xdut.xcascade.o3p) v(xdut.xcascade.o3n)
@@ -73,7 +76,9 @@ tran 10n $&t_stop uic
 set failed = 0
 
 * CONVERSIONS
-* 6 and 7 follow five warm-up conversions, 8 carries the charge probes
+* 0 is the first after the release of rst_n, 6 and 7 follow five warm-up conversions, 8 carries
+* the charge probes
+meas tran t_0 when v(sync)=0.6 rise=1
 meas tran t_a when v(sync)=0.6 rise=6
 meas tran t_b when v(sync)=0.6 rise=7
 meas tran t_c when v(sync)=0.6 rise=8
@@ -82,6 +87,32 @@ if lag < 0 or lag > 8n
   echo "Error: conversion 8 starts $&lag s after the probe schedule"
   set failed = 1
 end
+
+* SINK TRACK LINE
+* The highest level of the track line from a cycle before fire 1 to a cycle after fire 2 tells
+* whether the sink's output gates stay held through both samples of conversion 0, and of
+* conversions 6 and 7, the later ones.
+let track_conversion0 = -1
+let track_steady = -1
+let track_a = -1
+let t_from = t_0 + 9*tclk
+let t_to = t_0 + 18*tclk
+meas tran track_conversion0 max v(xdut.track_p) from=$&t_from to=$&t_to
+foreach conv a b
+  let t_from = t_$conv + 9*tclk
+  let t_to = t_$conv + 18*tclk
+  meas tran track_$conv max v(xdut.track_p) from=$&t_from to=$&t_to
+end
+let track_steady = max(track_a, track_b)
+if track_conversion0 < 0 or track_steady < 0
+  echo "Error: the track line was not read"
+  set failed = 1
+end
+let hold_conversion0 = vdd*(track_conversion0 gt vdd/2)
+let hold_steady = vdd*(track_steady gt vdd/2)
+set hold_conversion0 = $&hold_conversion0
+set hold_steady = $&hold_steady
+echo "track line at the fires, highest: conversion 0 $&track_conversion0 V, later $&track_steady V"
 
 * INPUT AND STAGE GATES
 * The input is the settled fall of col against ref from fire 1 to just before the pixel reset.
@@ -295,6 +326,7 @@ echo "transferred charge (C): $&charge1_fire1 $&charge1_fire2 $&charge2 $&charge
 echo "n*UT (V): $&slope2 $&slope3 $&slope4, used $&nut, UT $&ut"
 echo "" > noise_parts.txt
 echo "" > noise_spectra.txt
+echo "" > noise_spectra_conversion0.txt
 if $failed = 0
   * A value that cannot be read stays at -1, which the sum refuses.
   foreach part gain1 gain2 gain3 gain4 gain_latch cg2 cg3 cg4 co2 co3 co4 charge1_fire1 charge1_fire2 charge2 charge3 charge4 nut kelvin dt
@@ -308,20 +340,34 @@ end
 
 * SPECTRA
 * The pixel's own devices are summed apart, because the bench pixel's noise is not the channel's.
+* The later conversions come first, then conversion 0, each from a .noise of its own; each
+* .noise makes a plot of spectra and one of totals, so the spectra are in noise1 and noise3.
 reset
 alter vnoise_fd dc = fd_level
 alter vnoise_gate dc = gate_level
 alter vnoise_hold dc = hold_level
-noise v(noise_col) vnoise_ref dec 50 1k 10G 1
-setplot noise1
-let pixel_power = onoise_n.xnoise_pixel.xmrst.nsg13_lv_nmos^2 + onoise_n.xnoise_pixel.xmsf.nsg13_lv_nmos^2
-let pixel_power = pixel_power + onoise_n.xnoise_pixel.xmsel.nsg13_lv_nmos^2
-let pixel_power = pixel_power + onoise_r.xnoise_pixel.rinject^2 + onoise_r.xnoise_pixel.rrst_drive^2
-let pixel_spectrum = sqrt(pixel_power)
 set wr_singlescale
 set wr_vecnames
-if $failed = 0
-  wrdata noise_spectra.txt onoise_spectrum pixel_spectrum
+* Case 1 is the later conversions, case 2 conversion 0 (an if compares numbers, not words).
+foreach case 1 2
+  if $case = 1
+    alter vnoise_track dc = $hold_steady
+    set spectrum_plot = noise1
+    set spectra_file = noise_spectra.txt
+  else
+    alter vnoise_track dc = $hold_conversion0
+    set spectrum_plot = noise3
+    set spectra_file = noise_spectra_conversion0.txt
+  end
+  noise v(noise_col) vnoise_ref dec 50 1k 10G 1
+  setplot $spectrum_plot
+  let pixel_power = onoise_n.xnoise_pixel.xmrst.nsg13_lv_nmos^2 + onoise_n.xnoise_pixel.xmsf.nsg13_lv_nmos^2
+  let pixel_power = pixel_power + onoise_n.xnoise_pixel.xmsel.nsg13_lv_nmos^2
+  let pixel_power = pixel_power + onoise_r.xnoise_pixel.rinject^2 + onoise_r.xnoise_pixel.rrst_drive^2
+  let pixel_spectrum = sqrt(pixel_power)
+  if $failed = 0
+    wrdata $spectra_file onoise_spectrum pixel_spectrum
+  end
 end
 .endc
 .end

@@ -6,7 +6,10 @@ from pathlib import Path
 from named_values import print_report, read_named_values
 
 PARTS = "noise_parts.txt"
+# The column .noise of the later conversions, and of conversion 0 after a release, each with the
+# sink's output gates in the state that the transient shows at that conversion's two fires.
 SPECTRA = "noise_spectra.txt"
+SPECTRA_CONVERSION0 = "noise_spectra_conversion0.txt"
 PART_NAMES = ["gain1", "gain2", "gain3", "gain4", "gain_latch", "cg2", "cg3", "cg4", "co2", "co3", "co4",
               "charge1_fire1", "charge1_fire2", "charge2", "charge3", "charge4", "nut", "kelvin", "dt"]
 SPECTRUM_NAMES = ["frequency", "onoise_spectrum", "pixel_spectrum"]
@@ -107,15 +110,29 @@ def noise_parts(parts, rows):
     return result
 
 
-def report(parts, rows):
-    result = noise_parts(parts, rows)
-    order = ["col", "pixel", "transfer", "later", "latch", "noise", "total"]
-    return [f"{name}_uvrms = {1e6 * result[name]:.6g}" for name in order]
+def report(parts, rows, rows_conversion0):
+    """Figure lines: the parts of the later conversions, conversion 0's column and own noise,
+    and noise_uvrms, the larger own noise of the two, which the noise row judges.
+
+    Conversion 0 differs from the later conversions only in the column .noise; the sampled and
+    partition parts are those read from the later conversions.
+    """
+    steady = noise_parts(parts, rows)
+    first = noise_parts(parts, rows_conversion0)
+    worst = max(steady["noise"], first["noise"])
+    lines = [f"{name}_uvrms = {1e6 * steady[name]:.6g}" for name in ["col", "pixel", "transfer", "later", "latch"]]
+    lines.append(f"noise_steady_uvrms = {1e6 * steady['noise']:.6g}")
+    lines.append(f"col_conversion0_uvrms = {1e6 * first['col']:.6g}")
+    lines.append(f"noise_conversion0_uvrms = {1e6 * first['noise']:.6g}")
+    lines.append(f"noise_uvrms = {1e6 * worst:.6g}")
+    lines.append(f"total_uvrms = {1e6 * math.sqrt(worst ** 2 + steady['pixel'] ** 2):.6g}")
+    return lines
 
 
 def main(argv):
     folder = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
-    return print_report(lambda: report(read_parts(folder / PARTS), read_spectra(folder / SPECTRA)), NoiseError)
+    return print_report(lambda: report(read_parts(folder / PARTS), read_spectra(folder / SPECTRA),
+                                       read_spectra(folder / SPECTRA_CONVERSION0)), NoiseError)
 
 
 if __name__ == "__main__":

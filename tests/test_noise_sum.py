@@ -42,11 +42,15 @@ def write_parts(folder, parts=PARTS, extra=""):
     (folder / noise_sum.PARTS).write_text("\n" + "".join(f"{k} {v:.9g}\n" for k, v in parts.items()) + extra)
 
 
-def write_spectra(folder, own, pixel, header="frequency onoise_spectrum pixel_spectrum", rows=None):
+def write_spectra(folder, own, pixel, header="frequency onoise_spectrum pixel_spectrum", rows=None,
+                  name=noise_sum.SPECTRA, conversion0=True):
+    """Writes the spectra file name, and the same spectra as conversion 0's unless told not to."""
     if rows is None:
         rows = [(f, math.hypot(own(f), pixel(f)), pixel(f)) for f in frequencies()]
     lines = [header] + [f" {f:.9e}  {t:.9e}  {p:.9e}" for f, t, p in rows]
-    (folder / noise_sum.SPECTRA).write_text("\n".join(lines) + "\n")
+    (folder / name).write_text("\n".join(lines) + "\n")
+    if conversion0 and name == noise_sum.SPECTRA:
+        (folder / noise_sum.SPECTRA_CONVERSION0).write_text("\n".join(lines) + "\n")
 
 
 def run_script(folder):
@@ -87,6 +91,29 @@ def test_column_and_pixel_split(tmp_path):
     assert got["col_uvrms"] == pytest.approx(1e6 * math.sqrt(pole_power(4e-15, 3e6, dt)), rel=0.03)
     assert got["pixel_uvrms"] == pytest.approx(1e6 * math.sqrt(pole_power(1e-14, 1e6, dt)), rel=0.03)
     assert got["total_uvrms"] == pytest.approx(math.hypot(got["noise_uvrms"], got["pixel_uvrms"]), rel=1e-4)
+
+
+# Conversion 0 with the sink's gates following has more column noise than the later conversions,
+# and the row takes the larger own noise, whichever case has it.
+@pytest.mark.parametrize("first_s0, steady_s0", [(8e-15, 2e-15), (2e-15, 8e-15)])
+def test_row_takes_the_noisier_case(tmp_path, first_s0, steady_s0):
+    dt = PARTS["dt"]
+    pixel = pole(1e-14, 1e6)
+    write_parts(tmp_path)
+    write_spectra(tmp_path, pole(steady_s0, 3e6), pixel, conversion0=False)
+    write_spectra(tmp_path, pole(first_s0, 3e6), pixel, name=noise_sum.SPECTRA_CONVERSION0)
+    code, output = run_script(tmp_path)
+    assert code == 0, output
+    got = figures(output)
+    assert got["col_uvrms"] == pytest.approx(1e6 * math.sqrt(pole_power(steady_s0, 3e6, dt)), rel=0.03)
+    assert got["col_conversion0_uvrms"] == pytest.approx(1e6 * math.sqrt(pole_power(first_s0, 3e6, dt)), rel=0.03)
+    rest = got["transfer_uvrms"] ** 2 + got["later_uvrms"] ** 2 + got["latch_uvrms"] ** 2
+    assert got["noise_steady_uvrms"] == pytest.approx(math.sqrt(got["col_uvrms"] ** 2 + rest), rel=1e-4)
+    assert got["noise_conversion0_uvrms"] == pytest.approx(math.sqrt(got["col_conversion0_uvrms"] ** 2 + rest), rel=1e-4)
+    worst = max(got["noise_steady_uvrms"], got["noise_conversion0_uvrms"])
+    assert worst > 1.2 * min(got["noise_steady_uvrms"], got["noise_conversion0_uvrms"])
+    assert got["noise_uvrms"] == pytest.approx(worst, rel=1e-4)
+    assert got["total_uvrms"] == pytest.approx(math.hypot(worst, got["pixel_uvrms"]), rel=1e-4)
 
 
 def test_sampled_parts_by_hand(tmp_path):
@@ -137,6 +164,13 @@ def test_missing_files_fail(tmp_path):
     assert code == 1 and "no noise spectra" in output
 
 
+def test_missing_conversion0_spectra_fail(tmp_path):
+    write_parts(tmp_path)
+    write_spectra(tmp_path, pole(1e-15, 1e6), pole(1e-15, 1e6), conversion0=False)
+    code, output = run_script(tmp_path)
+    assert code == 1 and "no noise spectra" in output and noise_sum.SPECTRA_CONVERSION0 in output
+
+
 @pytest.mark.parametrize("name", ["co3", "charge1_fire1", "charge1_fire2"])
 def test_missing_part_fails(tmp_path, name):
     parts = dict(PARTS)
@@ -178,8 +212,9 @@ def test_swapped_columns_fail(tmp_path):
     assert code == 1 and "exceeds" in output
 
 
+@pytest.mark.parametrize("name", [noise_sum.SPECTRA, noise_sum.SPECTRA_CONVERSION0])
 @pytest.mark.parametrize("case", ["header", "falling", "short", "text"])
-def test_garbled_spectra_fail(tmp_path, case):
+def test_garbled_spectra_fail(tmp_path, case, name):
     write_parts(tmp_path)
     rows = [(f, 1e-7, 1e-8) for f in frequencies()]
     header = "frequency onoise_spectrum pixel_spectrum"
@@ -189,9 +224,10 @@ def test_garbled_spectra_fail(tmp_path, case):
         rows[5], rows[6] = rows[6], rows[5]
     elif case == "short":
         rows = rows[:5]
-    write_spectra(tmp_path, None, None, header=header, rows=rows)
+    write_spectra(tmp_path, pole(1e-15, 1e6), pole(1e-16, 1e6))
+    write_spectra(tmp_path, None, None, header=header, rows=rows, name=name, conversion0=False)
     if case == "text":
-        path = tmp_path / noise_sum.SPECTRA
+        path = tmp_path / name
         path.write_text(path.read_text().replace("1.000000000e-07", "nan", 1))
     code, output = run_script(tmp_path)
     assert code == 1 and output.startswith("Error:")
