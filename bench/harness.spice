@@ -34,15 +34,16 @@ vcol_meter col_line col 0
 * REFERENCE COLUMN
 * A dark column with its own pixel and its own column sink drives ref, so ref has
 * the source impedance of col. With ref_sink = 0 its sink follows the channel's own sink
-* enable and track lines, as a column of the same array would. With ref_sink = 1 it is what a user
+* enable and hold lines, as a column of the same array would. With ref_sink = 1 it is what a user
 * can build from the macro's pins: on while pd is low, its output gates never held.
 bref_amp ref_amp 0 v = 1e-6*v(ref_uv)
 xref_pixel ref_line array 0 st0_a st2_a ref_amp pixel
 xref_bias ref_ibias array 0 bias_source
 bref_on ref_on 0 v = {ref_sink} > 0.5 ? vdd - v(pd) : v(xdut.sink_p)
 bref_off ref_off 0 v = vdd - v(ref_on)
-bref_hold ref_hold 0 v = {ref_sink} > 0.5 ? vdd : v(xdut.track_p)
-xref_sink ref_ibias ref_line ref_on ref_off ref_hold array 0 column_sink
+bref_hold ref_hold 0 v = {ref_sink} > 0.5 ? vdd : v(xdut.dio1_p)
+bref_hold_b ref_hold_b 0 v = vdd - v(ref_hold)
+xref_sink ref_ibias ref_line ref_on ref_off ref_hold ref_hold_b ref_sink_src array 0 column_sink
 vref_meter ref_line ref 0
 
 * CHANNEL

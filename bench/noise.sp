@@ -47,13 +47,15 @@ iprobe_o4 0 xdut.outp pwl(0 0 {c_o4} 0 {c_o4+1n} {q_o4/4n} {c_o4+4n} {q_o4/4n} {
 * The sink takes an ideal 1 uA, so the bench bias source adds no noise. Noiseless 1 nS
 * transconductors hold the floating diffusion and the gate nodes at the levels the transient
 * gives, and leave them floating in the column band as they are when sampled. The sink's hold
-* input (vnoise_track) is set for each case to what the channel's track line does across the two
-* fires in the transient: low all through, the held gates, which a stronger transconductor holds at
-* their transient level against the leakage at ff; high at any time, the gates following.
+* inputs (vnoise_track and its complement) are set for each case to what the channel's hold line
+* does across the two fires in the transient: low all through, the held gates, which a stronger
+* transconductor holds at their transient level against the leakage at ff; high at any time, the
+* gates following.
 inoise_bias array noise_ibias 1u
 xnoise_pixel noise_col array 0 0 0 0 pixel
-xnoise_sink noise_ibias noise_col array 0 noise_track array 0 column_sink
+xnoise_sink noise_ibias noise_col array 0 noise_track noise_track_b noise_sink_src array 0 column_sink
 vnoise_track noise_track 0 0
+vnoise_track_b noise_track_b 0 {vdd}
 cnoise_wire noise_col 0 20f
 xnoise_caps noise_col noise_ref noise_gp noise_gn input_caps
 vnoise_ref noise_ref 0 dc 0.6 ac 1
@@ -66,7 +68,7 @@ gnoise_hold xnoise_sink.gate_out 0 xnoise_sink.gate_out noise_hold_level 100n
 vnoise_hold noise_hold_level 0 0.4
 
 .control
-save v(sync) v(col) v(ref) v(kelvin) v(xpixel.fd) v(xdut.drx1_n) v(xdut.drn1_n) v(xdut.xsink.gate_out) v(xdut.track_p)
+save v(sync) v(col) v(ref) v(kelvin) v(xpixel.fd) v(xdut.drx1_n) v(xdut.drn1_n) v(xdut.xsink.gate_out) v(xdut.dio1_p)
 save v(xdut.g1p) v(xdut.g1n) v(xdut.xcascade.o1p) v(xdut.xcascade.o1n)
 save v(xdut.xcascade.g2p) v(xdut.xcascade.g2n) v(xdut.xcascade.xs2.s) v(xdut.xcascade.o2p) v(xdut.xcascade.o2n)
 save v(xdut.xcascade.g3p) v(xdut.xcascade.g3n) v(xdut.xcascade.xs3.s) v(xdut.xcascade.o3p) v(xdut.xcascade.o3n)
@@ -88,8 +90,8 @@ if lag < 0 or lag > 8n
   set failed = 1
 end
 
-* SINK TRACK LINE
-* The highest level of the track line from a cycle before fire 1 to a cycle after fire 2 tells
+* SINK HOLD LINE
+* The highest level of the hold line from a cycle before fire 1 to a cycle after fire 2 tells
 * whether the sink's output gates stay held through both samples of conversion 0, and of
 * conversions 6 and 7, the later ones.
 let track_conversion0 = -1
@@ -97,22 +99,26 @@ let track_steady = -1
 let track_a = -1
 let t_from = t_0 + 9*tclk
 let t_to = t_0 + 18*tclk
-meas tran track_conversion0 max v(xdut.track_p) from=$&t_from to=$&t_to
+meas tran track_conversion0 max v(xdut.dio1_p) from=$&t_from to=$&t_to
 foreach conv a b
   let t_from = t_$conv + 9*tclk
   let t_to = t_$conv + 18*tclk
-  meas tran track_$conv max v(xdut.track_p) from=$&t_from to=$&t_to
+  meas tran track_$conv max v(xdut.dio1_p) from=$&t_from to=$&t_to
 end
 let track_steady = max(track_a, track_b)
 if track_conversion0 < 0 or track_steady < 0
-  echo "Error: the track line was not read"
+  echo "Error: the sink's hold line was not read"
   set failed = 1
 end
 let hold_conversion0 = vdd*(track_conversion0 gt vdd/2)
 let hold_steady = vdd*(track_steady gt vdd/2)
+let hold_b_conversion0 = vdd - hold_conversion0
+let hold_b_steady = vdd - hold_steady
 set hold_conversion0 = $&hold_conversion0
 set hold_steady = $&hold_steady
-echo "track line at the fires, highest: conversion 0 $&track_conversion0 V, later $&track_steady V"
+set hold_b_conversion0 = $&hold_b_conversion0
+set hold_b_steady = $&hold_b_steady
+echo "sink hold line at the fires, highest: conversion 0 $&track_conversion0 V, later $&track_steady V"
 
 * INPUT AND STAGE GATES
 * The input is the settled fall of col against ref from fire 1 to just before the pixel reset.
@@ -352,10 +358,12 @@ set wr_vecnames
 foreach case 1 2
   if $case = 1
     alter vnoise_track dc = $hold_steady
+    alter vnoise_track_b dc = $hold_b_steady
     set spectrum_plot = noise1
     set spectra_file = noise_spectra.txt
   else
     alter vnoise_track dc = $hold_conversion0
+    alter vnoise_track_b dc = $hold_b_conversion0
     set spectrum_plot = noise3
     set spectra_file = noise_spectra_conversion0.txt
   end

@@ -546,10 +546,17 @@ cascade or bias block was simulated in the review. The fix column says what the 
      - The boost acted on col alone, so a reference column on a pd-switched sink read conversion 0
        wrong with valid high.
      - blocks wake-up
-     - Boost on both columns; sink tracks until valid.
+     - Boost on both columns; sink tracked until valid (replaced, row 59).
      - wakeup bench starts 3 to 5
    * - 58
      - The README did not say how the row logic must treat the pixels around a wake-up.
      - minor
      - Ports table states it.
      - wakeup bench; scratch reruns (README)
+   * - 59
+     - Conversion 0 after a release sampled the noise of the sink's mirror side, 102.6, 118.9 and
+       109.5 uVrms at tt, ss and ff.
+     - blocks noise
+     - Sink held in every conversion; only its lower devices held, degenerated, transmission-gate
+       hold switch.
+     - noise bench, both cases; wakeup bench

@@ -965,6 +965,62 @@ deck with the same line made by time, col - ref moved by -0.235 mV between the f
 conversion 0 at tt, ss and ff, the worst first correct bit 2.40 us after its release (doc/runtime.rst).
 The NAND and the boost on ref add 0.21 and 0.17 nA to the power-down current at ff (19.5 nA).
 
+Conversion 0 noisier than the row
+---------------------------------
+
+The fix above kept the sink's output gates following its mirror gate through conversion 0, so the
+noise of the mirror side was sampled once at each fire and did not cancel. The noise bench, which
+now scores conversion 0 after its own release of rst_n with the sink's hold lines as the
+transient shows them, read 102.6, 118.9 and 109.5 uVrms at tt, ss and ff (signoff sim on commit
+1777d7b, schematic), against 100. Holding the gates in conversion 0 as in every later conversion
+takes that noise out, but conversion 0 must still read right against a reference sink that is
+never held. We tried three changes:
+
+- The sink as it was, held in conversion 0 from cycle 4 by the dio1 line alone (scratch reruns of
+  the assembled wake-up deck, start 3). Conversion 0 read wrong at tt and ss (bits 0 0 1 0 1). The
+  upper output devices share the held node with the lower ones, and their gate-drain and
+  gate-source capacitances make the held gates follow col by about a tenth: in a scratch deck of
+  the sink alone the held current moved by 2.3 uS times a step of col. In conversion 0 the
+  columns still fall after the pixel reset ends in cycle 1 (8.8 mV from cycle 4 to cycle 10 at
+  tt), and the held gates ended 2.5 mV below the mirror gate (0.4 mV in conversion 1). A
+  half-width hold switch, and a dummy switch that took the hold step away, still read wrong at tt
+  and ss, with the held gates 1.1 mV lower by fire 1.
+- Only the lower, current-setting devices held, on 0.4 pF to vss, with the wide upper ones on the
+  mirror gate. The held current moved by 47 nS times col, and all fourteen releases read right
+  from conversion 0 at tt, ss and ff (scratch reruns). But the noise row read 87.3, 101.2 and
+  95.0 uVrms (signoff sim, schematic): on their own node the held gates no longer follow the
+  lower devices' noise through the upper devices' gate-source capacitance, so that noise reaches
+  col in full (sampled current noise of the sink alone at ss, scratch .noise: 1.37 nA before,
+  1.65 nA after).
+- The same, with a resistor under each side of the mirror (rhigh, 82 kOhm under the reference and
+  two in parallel under the output at tt) to degenerate the current-setting devices, and the
+  mirrors of the cascode bias and the park level standing on the reference's foot (ref_src), so
+  they keep the reference's gate-source voltage while the mirror gate rises by the drop. The noise
+  fell to 82.3, 97.1 and 91.8 uVrms, but at ss the mirror gate now sat at 0.56 V, which the NMOS
+  hold switch passed at about 1.5 MOhm: the held gates still stood 25 mV low at the start of
+  conversion 0, and starts 3 and 5 read wrong at ss (wake-up bench, signoff sim).
+
+Fix: the third, with two more changes. The hold switch is a transmission gate (0.6 um NMOS and
+PMOS, about 150 kOhm at ss; its PMOS takes the dio1 line through one more driver, dio1_n). With it
+alone, start 3 still read conversion 0 wrong at ss: the degenerated mirror gate, loaded by the
+2 x 20 um / 3 um upper devices, was still 4.7 mV below its level at the hold in cycle 4. The upper
+devices and the reference's upper device are now 6.7 um / 1 um (the same W/L), and every release
+reads right from conversion 0 (scratch reruns of starts 3 and 5 at tt and ss, then the wake-up
+bench at tt, ss and ff). The NAND that kept the sink following until valid is gone: the sink
+holds in every conversion from the stage-1 diode opening until it closes, and follows in the
+wake-up stretch while that diode is closed. The resistors first sat below the footers, where they
+floated in power-down, and at the crossing ff_cold the release after a long power-down stopped
+with a time step too small 3 ns after the release; with the footers above them it reads right
+(scratch rerun of start 1).
+
+What the fix costs: the sink's compliance (1 % below 2 uA) rises to 0.30, 0.29 and 0.33 V at tt, ss
+and ff in a scratch deck of the sink alone (0.23 V at ss before), over the plan's 250 mV; the
+column at ss sits 0.41 V, 120 mV above it. ibias sits about 0.1 V higher (0.48 V at tt, 0.57 V at
+ss). The park level's mirror now stands on the sink reference's foot, so where its stack runs out
+of headroom, at tt and ss, vpark rests about 0.07 and 0.10 V higher than before (0.11 and 0.12 V at
+2.9 us in the noise deck, against 0.04 and 0.02 V); at ff it is unchanged (0.34 V). The offset
+bench (make mc) was not run on this design.
+
 Bench and simulator failures
 ----------------------------
 

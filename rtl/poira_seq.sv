@@ -126,8 +126,7 @@ module poira_seq (
     // brings both columns down. The diodes then hold the gates alone while the columns recover, and
     // cycles 19 to 31 of the table follow with no fire, latch or transfer, so the first conversion
     // starts from the same pre-resets and settles as every later one. VALID stays low through the
-    // stretch and the first conversion, and the phase drivers keep the sink's output gates
-    // following its mirror gate until it rises.
+    // stretch and the first conversion.
     localparam logic [31:0] WAKE_CLAMP_ROW = PHASE_OFF | (32'd1 << SINK_ON) | (32'd1 << EQ1) | (32'd1 << DIO1);
     localparam logic [4:0]  REPLAY_BEFORE  = 5'(31 - WAKE_REPLAY);   // cycle before the first replayed one
 

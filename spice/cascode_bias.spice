@@ -1,12 +1,13 @@
-.subckt cascode_bias ibias vcas en vdd vss
+.subckt cascode_bias ibias src vcas en vdd vss
 
 * MIRROR FROM THE SINK REFERENCE
-* ibias sits at the sink's reference gate while the sink is on. In power-down it floats up, so
-* the mirror has its own footer.
+* ibias sits at the sink's reference gate while the sink is on, and src at the source of the sink's
+* reference devices, so the mirror sees their gate-source voltage. In power-down ibias floats up,
+* so the mirror has its own footer.
 xm1 pgate ibias mirror_foot1 vss sg13_lv_nmos w=0.15u l=100u $ about 13 nA from the 1 uA reference
 xm2 mirror_foot1 en mirror_foot2 vss sg13_lv_nmos w=0.3u l=0.13u $ three in series at minimum L, longer NMOS leak more
 xm3 mirror_foot2 en mirror_foot3 vss sg13_lv_nmos w=0.3u l=0.13u
-xm4 mirror_foot3 en vss vss sg13_lv_nmos w=0.3u l=0.13u
+xm4 mirror_foot3 en src vss sg13_lv_nmos w=0.3u l=0.13u
 
 * PMOS MIRROR
 xm5 pgate pgate vdd vdd sg13_lv_pmos w=0.3u l=2u

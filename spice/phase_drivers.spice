@@ -36,27 +36,11 @@ cw3 stack2 vss 0.5f
 
 .ends driver_clock
 
-* TWO-INPUT NAND, HIGH IN POWER-DOWN
-* b is low in power-down, and two of the three series NMOS then block, so the stack leaks little.
-.subckt driver_nand a b out vdd vss
-xmpa out a vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xmpb out b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xmn1 out b stack1 vss sg13_lv_nmos w=0.3u l=0.13u
-xmn2 stack1 b stack2 vss sg13_lv_nmos w=0.3u l=0.13u
-xmn3 stack2 a vss vss sg13_lv_nmos w=0.3u l=0.13u
-
-* WIRE LOAD ESTIMATE
-cw1 out vss 1f
-cw2 stack1 vss 0.5f
-cw3 stack2 vss 0.5f
-
-.ends driver_nand
-
 .subckt phase_drivers eq pup eq1 pup1 dio1 dio2 dio3 dio4 prc1 prc2 prc3 prc4 src1 srp2 srp3 srp4 flw2 flw3 flw4
-+ drx1 kick2 kick3 kick4 drn1 drn2 drn3 drn4 lat xfer sink_on valid
++ drx1 kick2 kick3 kick4 drn1 drn2 drn3 drn4 lat xfer sink_on
 + eq_n pup_n eq1_p pup1_n dio1_p dio2_n dio3_n dio4_n prc1_n prc2_n prc3_n prc4_n src1_p srp2_n srp3_n srp4_n
 + flw2_p flw3_p flw4_p drx1_n kick2_p kick3_p kick4_p drn1_n drn2_n drn3_n drn4_n
-+ lat_p xfer_p xfer_n sink_p sink_n pup1_p track_p vdd vss
++ lat_p xfer_p xfer_n sink_p sink_n pup1_p dio1_n vdd vss
 
 * EQUALISE AND PULL-UP
 xeq eq eq_n vdd vss driver_high
@@ -67,6 +51,7 @@ xpup1_p pup1_n pup1_p vdd vss driver_low
 
 * DIODE SWITCHES
 xdio1 dio1 dio1_p vdd vss driver_low
+xdio1_n dio1_p dio1_n vdd vss driver_high $ for the PMOS of the sink's hold switch
 xdio2 dio2 dio2_n vdd vss driver_high
 xdio3 dio3 dio3_n vdd vss driver_high
 xdio4 dio4 dio4_n vdd vss driver_high
@@ -111,12 +96,6 @@ xxfer_p xfer_n xfer_p vdd vss driver_clock
 xsink_n sink_on sink_n vdd vss driver_high
 xsink_p sink_n sink_p vdd vss driver_low
 
-* SINK TRACK
-* The sink's output gates follow its mirror gate while the stage-1 diode is closed, and all
-* through a wake-up stretch and its first conversion, until valid rises. dio1 arrives inverted, so
-* track_p = DIO1 or not valid.
-xtrack dio1 valid track_p vdd vss driver_nand
-
 * WIRE LOAD ESTIMATE
 cw1 eq vss 1f
 cw2 pup vss 1f
@@ -148,6 +127,5 @@ cw27 drn4 vss 1f
 cw28 lat vss 1f
 cw29 xfer vss 1f
 cw30 sink_on vss 1f
-cw31 valid vss 1f
 
 .ends phase_drivers

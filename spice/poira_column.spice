@@ -25,10 +25,10 @@ abridge_out
 
 * PHASE DRIVERS
 xdrivers eq pup eq1 pup1 dio1 dio2 dio3 dio4 prc1 prc2 prc3 prc4 src1 srp2 srp3 srp4 flw2 flw3 flw4
-+ drx1 kick2 kick3 kick4 drn1 drn2 drn3 drn4 lat xfer sink_on valid
++ drx1 kick2 kick3 kick4 drn1 drn2 drn3 drn4 lat xfer sink_on
 + eq_n pup_n eq1_p pup1_n dio1_p dio2_n dio3_n dio4_n prc1_n prc2_n prc3_n prc4_n src1_p srp2_n srp3_n srp4_n
 + flw2_p flw3_p flw4_p drx1_n kick2_p kick3_p kick4_p drn1_n drn2_n drn3_n drn4_n
-+ lat_p xfer_p xfer_n sink_p sink_n pup1_p track_p vdd vss phase_drivers
++ lat_p xfer_p xfer_n sink_p sink_n pup1_p dio1_n vdd vss phase_drivers
 
 * SIGNAL PATH
 xinput col ref g1p g1n input_caps
@@ -39,16 +39,16 @@ xlatch outn outp lat_p decision decision_n vdd vss strongarm $ the column side e
 xflop decision xfer_p xfer_n dout vdd vss psff
 
 * COLUMN SINK
-xsink ibias col sink_p sink_n track_p vdd vss column_sink
+xsink ibias col sink_p sink_n dio1_p dio1_n ref_src vdd vss column_sink
 
 * WAKE-UP BOOST
 xboost col ref pup1_p dio1_p vss wake_boost
 
 * CASCODE BIAS
-xcascode_bias ibias vcas sink_p vdd vss cascode_bias
+xcascode_bias ibias ref_src vcas sink_p vdd vss cascode_bias
 
 * PARK LEVEL
-xpark_bias ibias vpark sink_p sink_n vdd vss park_bias
+xpark_bias ibias ref_src vpark sink_p sink_n vdd vss park_bias
 
 * WIRE LOAD ESTIMATE
 cw_eq1_p eq1_p vss 10f
@@ -84,7 +84,7 @@ cw_xfer_n xfer_n vss 3f
 cw_sink_p sink_p vss 10f
 cw_sink_n sink_n vss 10f
 cw_pup1_p pup1_p vss 5f
-cw_track_p track_p vss 5f
+cw_dio1_n dio1_n vss 5f
 cw_decision decision vss 2f
 cw_decision_n decision_n vss 2f
 cw_col col vss 20f

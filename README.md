@@ -18,14 +18,15 @@ from two long NMOS diodes fed from a mirror of ibias. The drains then sit at the
 both fires whatever fire 1 left on the outputs. Stages 2 to 4 park their shared sources a PMOS
 threshold above vpark while their gates are reset. vpark, from a second small bias block, sits a
 PMOS and three NMOS Vgs below vdd, so the gates reset higher at ff and at high supply, where the
-stage before drops its outputs furthest. Stage 2 ends its diode reset above 5 UT of Vgs at every
+stage before drops its outputs furthest; at tt and ss, where that stack runs out of headroom, it
+rests at about 0.11 V, on the foot of the sink's reference devices. Stage 2 ends its diode reset above 5 UT of Vgs at every
 corner, out of triode. In a scratch run it stored 92.6 % (ff) and 94.5 % (tt) of a threshold
-difference planted on it. A cascoded NMOS sink biases the pixel source follower. Its output gates
-are held from the stage-1 diode opening until that diode closes again, so the noise of its
-reference side drops out of the two fires. After a release of pd or rst_n they follow the mirror
-gate until valid rises, because a sink held while it still settles moves col against a reference
-column whose own sink is never held. A SystemVerilog sequencer makes the phases from the row
-clock.
+difference planted on it. A cascoded NMOS sink biases the pixel source follower. The gates of its
+current-setting devices are held on 0.4 pF from the stage-1 diode opening until that diode closes
+again, in every conversion including the first after a release, so the noise of its reference
+side drops out of the two fires. Its upper devices stay on the mirror gate, so the held current
+barely moves with col, and resistors under both sides of the mirror degenerate it, which lowers
+its noise. A SystemVerilog sequencer makes the phases from the row clock.
 
 A long power-down or reset lets the stage-1 gates leak to vss while the columns rise with their
 sinks off, and a diode reset can only settle the gates from above. After a release of pd or rst_n
@@ -52,9 +53,9 @@ level the gates had leaked to, and its bit comes 2.40 us after the release.
 | Port | Direction | Use |
 |---|---|---|
 | vdd, vss | supply | 1.2 V, shared by the analog blocks, the phase drivers and the sequencer |
-| col | inout | column line, 0.3 to 1.0 V; the sink pulls 2 uA from it |
+| col | inout | column line, 0.3 to 1.0 V; the sink pulls 2 uA from it, within 1 % down to 0.30 V at tt, 0.29 V at ss and 0.33 V at ff (a scratch deck of the sink alone) |
 | ref | in | reference column; it must have the source impedance of col: a dark column with its own 2 uA sink, which must be on while pd is low (a sink switched by pd alone will do) and which needs no wake-up boost, because the channel pulls that from ref itself |
-| ibias | in | 1 uA into the sink's diode, which also sets the cascode bias (about 40 nA from vdd at tt) and the park level (about 13 nA); disconnected in power-down, so a bias source left on carries no current |
+| ibias | in | 1 uA into the sink's diode, which also sets the cascode bias (about 40 nA from vdd at tt) and the park level (about 13 nA); the pin sits at about 0.48 V at tt, 0.57 V at ss and 0.39 V at ff; disconnected in power-down, so a bias source left on carries no current |
 | clk | in | row clock, 32 cycles a conversion (24.576 MHz at 768 kS/s) |
 | rst_n | in | sequencer reset, asynchronous assert, synchronous release; hold it low until vdd is within 1.08 to 1.32 V |
 | pd | in | power-down, active high, takes effect without a clock edge. The row logic must hold the pixels in reset while pd or rst_n is asserted and until the first sync; then every bit reads right from conversion 0 (wake-up bench). Pixels left unreset through a long power-down read the first conversions wrong with valid high, even when reset once in the wake-up stretch (scratch runs, below) |
@@ -73,14 +74,14 @@ is drawn or extracted yet.
 |---|---|---|---|---|---|
 | function_tt, bits wrong of 100 | 0 | 0 | | | met |
 | decisions, bits wrong of 100 | 0 | 0 | 0 | 0 | met |
-| active_power | 3 uW at tt | 2.91 uW | (1.89) | (4.05) | met |
-| powerdown, vdd + ibias + col + ref | 20 nA | 2.36 nA | 1.68 nA | 19.5 nA | met |
+| active_power | 3 uW at tt | 2.90 uW | (1.88) | (4.04) | met |
+| powerdown, vdd + ibias + col + ref | 20 nA | 2.31 nA | 1.60 nA | 18.95 nA | met |
 | wakeup, worst of fourteen releases | 2.6 us | 2.40 us | 2.40 us | 2.40 us | met |
-| noise of the channel, estimate | 100 uVrms | 80.7 | 95.0 | 88.8 | met |
-| offset, mean + 3 sigma of 20 samples | 150 uV | 285 | 449 | 575 | missed, open (make mc) |
+| noise of the channel, estimate, worse of conversion 0 and later | 100 uVrms | 80.5 | 95.0 | 89.9 | met |
+| offset, mean + 3 sigma of 20 samples | 150 uV | 285 | 449 | 575 | missed, open (make mc), not rerun on this design |
 | ripple, worst of 10 samples | 100 uV | | | | open, not run on this design (make mc) |
 | decisions at 1.3 MS/s (stretch) | 0 | | | | stretch, not run on this design |
-| noise of the channel (stretch) | 75 uVrms | 80.7 | 95.0 | 88.8 | stretch, missed |
+| noise of the channel (stretch) | 75 uVrms | 80.5 | 95.0 | 89.9 | stretch, missed |
 | model, sequencer bench and flow | | | | | not built yet |
 
 The offset samples have a sigma of 86, 129 and 181 uV at tt, ss and ff. The design before the
@@ -121,9 +122,9 @@ the supply read right from conversion 0 at tt, ss and ff, with its first bit 2.3
 ramp started, and with a 20 us ramp at ss the sequencer started at half supply and conversion 1
 read wrong at 0.74 V with valid high, so rst_n must be held low until vdd is in range.
 
-Conversion 0 after a release runs with the sink's output gates following its mirror gate, and its
-noise is higher than that of the row: 102.8, 119.3 and 109.8 uVrms at tt, ss and ff, from scratch
-runs of the noise deck with the gates following (schematic). It is listed in signoff/pending.
+The noise bench scores two cases, conversion 0 after its own release of rst_n and the later
+conversions, each with the sink's hold lines as the transient shows them at its two fires, and the
+noise row takes the larger. The sink is held through both fires of each, so the two read alike.
 
 The noise row is the channel's own input-referred noise, estimated from .noise of the column and
 the sampled kT/C and partition charges of the transient: the sink and input capacitors between
@@ -133,17 +134,17 @@ pixel's follower is not part of the channel and is printed apart by the same ben
 
 | Noise (uVrms, schematic, last CI run) | tt | ss | ff |
 |---|---|---|---|
-| channel (the row) | 80.7 | 95.0 | 88.8 |
-| bench pixel follower | 100.4 | 96.8 | 120.8 |
-| total at the input | 128.8 | 135.6 | 150.0 |
+| channel (the row) | 80.5 | 95.0 | 89.9 |
+| bench pixel follower | 106.0 | 102.3 | 127.3 |
+| total at the input | 133.1 | 139.6 | 155.8 |
 
 Stage 2 fires in moderate inversion, where the bench's partition term reads low. With the
 stage-2 partition term scaled by hand by the factor of the design review (1.31, finding 47), the
-row would read 83.9, 99.6 and 92.7 uVrms at tt, ss and ff, just within the row at ss. The narrow
+row would read 83.7, 99.7 and 93.8 uVrms at tt, ss and ff, just within the row at ss. The narrow
 stage-1 cascodes that match the two fires cost about 4 % of stage-1 gain at ss and 10 % at ff.
-At the crossing of ff with 1.08 V and 85 C, outside CI, the channel's noise is 117.6 uVrms, over
-the row, and at ss with 85 C the noise bench gives no figure, because stage 1 gains only 1.5 there
-and the bench stops at its own check. Both are listed in signoff/pending (doc/runtime.rst, corner
+At the crossing of ff with 1.08 V and 85 C, outside CI, the channel's noise is 118.2 uVrms,
+over the row, and at ss with 85 C the noise bench gives no figure, because stage 1 gains only 1.5
+there and the bench stops at its own check. Both are listed in signoff/pending (doc/runtime.rst, corner
 crossings). At ss the noise bench's operating point converges only through ngspice's transient
 fallback, which signoff notes in CI.
 
@@ -156,10 +157,10 @@ latch-input common mode and the gain of each stage, taken between a 0.7 and a 0.
 
 | Figure (last CI run) | tt | ss | ff |
 |---|---|---|---|
-| event_shift_uv | 18.8 uV | 4.3 uV | 22.7 uV |
-| stage2_low_v | 0.042 V | 0.206 V | 0.052 V |
-| cm_latch_v (lowest of 100) | 0.75 V | 0.65 V | 0.74 V |
-| stage gains 1 to 4 | 3.2, 7.4, 8.9, 6.8 | 2.2, 7.3, 8.5, 7.0 | 3.3, 7.0, 8.7, 7.0 |
+| event_shift_uv | 23.7 uV | 6.0 uV | 29.3 uV |
+| stage2_low_v | 0.085 V | 0.260 V | 0.056 V |
+| cm_latch_v (lowest of 100) | 0.72 V | 0.63 V | 0.74 V |
+| stage gains 1 to 4 | 3.4, 7.5, 8.9, 6.9 | 2.3, 7.2, 8.5, 7.0 | 3.5, 7.0, 8.7, 7.0 |
 
 Before the cascodes the shift was 144 uV at tt and 238 uV at ff, and the step after the event read
 0 at ff. The two stage-1 fires now convert a stored difference within 0.90 % of each other at tt,
