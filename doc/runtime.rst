@@ -12,11 +12,11 @@ each on a machine with 8 cores, which is close to their CPU time.
 CI
 --
 
-The last CI run, `bash .ci/run` in a sibling clone ../ci-check of commit e8e77db (the wake-up
-boost on both columns, the sink tracking until valid, the wake-up bench with its six starts) with
-an empty HOME and nothing else running, took 15 minutes 46 seconds on 8 cores and 91.7
-CPU-minutes (user and system time of the whole run, with the build and 126 pytest cases beside
-signoff, pytest in 129 s), exit 0. Its last lines were LOCK PASS (2 of 2), spec OPEN (6 of 14),
+The last CI run, `bash .ci/run` in a sibling clone ../ci-check of commit 4145bba (the column
+sink held in every conversion, its lower devices degenerated, the noise bench scoring conversion 0
+as well) with an empty HOME and nothing else running, took 13 minutes 21 seconds on 8 cores and
+78.0 CPU-minutes (user and system time of the whole run, with the build and 133 pytest cases beside
+signoff, pytest in 155 s), exit 0. Its last lines were LOCK PASS (2 of 2), spec OPEN (6 of 14),
 faults PASS (1 of 1) and SIGNOFF OPEN. The seconds of each ngspice run, from the times of its run
 folder's files:
 
@@ -28,25 +28,34 @@ folder's files:
      - ss
      - ff
    * - channel (105 conversions)
-     - 865
-     - 799
-     - 831
+     - 713
+     - 668
+     - 685
    * - wakeup (start 0, nine releases)
-     - 588
-     - 584
-     - 594
+     - 479
+     - 467
+     - 475
    * - wakeup starts 1 to 5 (post step)
-     - 206
-     - 209
      - 204
-   * - noise
-     - 83
-     - 81
-     - 74
+     - 195
+     - 203
+   * - noise (two .noise cases)
+     - 67
+     - 72
+     - 67
    * - powerdown
-     - 34
-     - 38
-     - 36
+     - 30
+     - 33
+     - 37
+
+The run is within both budgets on this machine. A host 1.75 times slower would need about 137
+CPU-minutes.
+
+The CI run before, of commit e8e77db (the wake-up boost on both columns, the sink tracking until
+valid, the wake-up bench with its six starts), the same way, took 15 minutes 46 seconds and 91.7
+CPU-minutes, exit 0, with the same last lines; its channel bench took 865, 799 and 831 s, its
+wake-up bench 588, 584 and 594 s with 206, 209 and 204 s of post step, its noise bench 83, 81 and
+74 s.
 
 A second CI run the same way, of commit 712fdad (the same circuits and benches, with the README
 and doc/runtime.rst changed), took 14 minutes 53 seconds and 86.9 CPU-minutes, exit 0, with the
@@ -55,12 +64,12 @@ fewer blocks, the boost cell's second port renamed), took 13 minutes 12 seconds 
 CPU-minutes (channel bench 709 s at tt), exit 0, with the same last lines, figures and fourteen
 wake-up case lines right from conversion 0 at tt, ss and ff.
 
-The machine ran the channel bench about 1.35 times slower than in the run of commit ebaf3a2 below
-(865 s against 619 s at tt), so CPU-minutes from different days do not compare. The three new
-wake-up starts add about 120 s to the post step at each corner. The run is within both budgets on
-this machine. At the speed of the 155.7 CPU-minute run below (channel bench 1619 s at tt, 1.87
-times slower) it would take about 170 CPU-minutes, over the budget of 150; a host 1.75 times slower
-than this one would need about 160.
+In the run of commit e8e77db the machine ran the channel bench about 1.35 times slower than in the
+run of commit ebaf3a2 below (865 s against 619 s at tt), so CPU-minutes from different days do not
+compare. The three wake-up starts that commit added cost about 120 s of post step at each corner.
+At the speed of the 155.7 CPU-minute run below (channel bench 1619 s at tt, 1.87 times slower) the
+e8e77db run would have taken about 170 CPU-minutes and the run of commit 4145bba (channel bench
+713 s at tt, 2.27 times faster than that run) about 177, both over the budget of 150.
 
 The CI run before, `bash .ci/run` in a sibling clone ../ci-check of commit ebaf3a2 (the wake-up
 clamp and sink boost, the wake-up bench with its three starts) with an empty HOME and nothing else
@@ -251,11 +260,11 @@ they cannot join CI within its 150 CPU-minutes at this cost a conversion.
 Corner crossings
 ----------------
 
-The design with the wake-up boost on both columns and the sink tracking until valid (commit
-e8e77db, schematic) ran outside CI at eight crossings: `signoff sim -j 8 bench/crossings.toml
-wakeup channel noise powerdown --corner ff_low,ss_high,ss_bcs,ff_wcs,sf_mid,fs_mid,ss_hot,ff_cold`.
-Every one of the fourteen wake-up releases read right from conversion 0, and every channel run
-read no bit wrong:
+The design with the column sink held in every conversion and its lower devices degenerated
+(commit 4145bba, schematic) ran outside CI at eight crossings: `signoff sim -j 8
+bench/crossings.toml wakeup channel noise powerdown --corner
+ff_low,ss_high,ss_bcs,ff_wcs,sf_mid,fs_mid,ss_hot,ff_cold`. Every one of the fourteen wake-up
+releases read right from conversion 0, and every channel run read no bit wrong:
 
 .. list-table::
    :header-rows: 1
@@ -269,51 +278,56 @@ read no bit wrong:
    * - ff_low
      - ff, 1.08 V, 85 C, bcs
      - 2.40
-     - 15.6
-     - 117.6 (missed)
+     - 15.2
+     - 118.1 (missed)
      - 0
    * - ss_high
      - ss, 1.32 V, 0 C, wcs
      - 2.40
-     - 1.66
-     - 66.6
+     - 1.65
+     - 65.3
      - 0
    * - ss_bcs
      - ss, 1.08 V, 0 C, bcs
      - 2.40
-     - 1.65
-     - 89.0
+     - 1.58
+     - 89.8
      - 0
    * - ff_wcs
      - ff, 1.32 V, 85 C, wcs
      - 2.40
-     - 19.3
-     - 92.2
+     - 18.7
+     - 91.9
      - 0
    * - sf_mid
      - sf, 1.20 V, 27 C
      - 2.40
-     - 2.05
-     - 80.0
+     - 2.00
+     - 78.9
      - 0
    * - fs_mid
      - fs, 1.20 V, 27 C
      - 2.40
-     - 2.86
-     - 82.2
+     - 2.81
+     - 82.1
      - 0
    * - ss_hot
      - ss, 1.08 V, 85 C, wcs
      - 2.40
-     - 2.38
+     - 2.29
      - no figure
      - 0
    * - ff_cold
      - ff, 1.32 V, 0 C, bcs
      - 2.40
-     - 5.10
-     - 66.9
+     - 5.03
+     - 66.2
      - 0
+
+A run of the same crossings before the sink's footers moved above its resistors stopped in the
+ff_cold wake-up bench (start 1, time step too small; doc/failures.rst); its other figures were
+within 0.05 uVrms and 0.01 nA of these. The design with the sink tracking until valid (commit
+e8e77db) read the same wake-up figures, 117.6 uVrms at ff_low and up to 19.3 nA (ff_wcs).
 
 The design before, with the clamp and the boost in the sink (commit aad66a4), read the same
 wake-up figures at these crossings, noise figures within 0.1 uVrms, and up to 0.4 nA less

@@ -75,7 +75,7 @@ is drawn or extracted yet.
 | function_tt, bits wrong of 100 | 0 | 0 | | | met |
 | decisions, bits wrong of 100 | 0 | 0 | 0 | 0 | met |
 | active_power | 3 uW at tt | 2.90 uW | (1.88) | (4.04) | met |
-| powerdown, vdd + ibias + col + ref | 20 nA | 2.31 nA | 1.60 nA | 18.95 nA | met |
+| powerdown, vdd + ibias + col + ref | 20 nA | 2.30 nA | 1.60 nA | 18.9 nA | met |
 | wakeup, worst of fourteen releases | 2.6 us | 2.40 us | 2.40 us | 2.40 us | met |
 | noise of the channel, estimate, worse of conversion 0 and later | 100 uVrms | 80.5 | 95.0 | 89.9 | met |
 | offset, mean + 3 sigma of 20 samples | 150 uV | 285 | 449 | 575 | missed, open (make mc), not rerun on this design |
@@ -142,7 +142,7 @@ Stage 2 fires in moderate inversion, where the bench's partition term reads low.
 stage-2 partition term scaled by hand by the factor of the design review (1.31, finding 47), the
 row would read 83.7, 99.7 and 93.8 uVrms at tt, ss and ff, just within the row at ss. The narrow
 stage-1 cascodes that match the two fires cost about 4 % of stage-1 gain at ss and 10 % at ff.
-At the crossing of ff with 1.08 V and 85 C, outside CI, the channel's noise is 118.2 uVrms,
+At the crossing of ff with 1.08 V and 85 C, outside CI, the channel's noise is 118.1 uVrms,
 over the row, and at ss with 85 C the noise bench gives no figure, because stage 1 gains only 1.5
 there and the bench stops at its own check. Both are listed in signoff/pending (doc/runtime.rst, corner
 crossings). At ss the noise bench's operating point converges only through ngspice's transient
