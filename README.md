@@ -7,26 +7,26 @@ photoelectron step, and it holds that bit for the row logic. It runs from the sh
 
 The signal path is fully differential. The column and a reference each pass a 4 pF DC-blocking
 capacitor into four charge-transfer amplifier (CTA) stages with a gain of about 4 to 9 each, and a
-StrongARM latch resolves the amplified difference into a pseudo-static flip-flop. Each stage
-stores its own threshold on its input capacitors every conversion. Stage 1 then fires twice into
-outputs that are precharged once: first through crossed drain switches before the pixel
-transfer, then through straight ones after it, so its outputs keep the difference of the two
-fires and whatever stage 1 adds by itself (the rest of its stored threshold, its memory of the
-last conversion, the kT/C of its gate reset) cancels. Both fires must convert that stored
-difference alike, so each stage-1 transfer device has an NMOS cascode, whose gate (vcas) comes
-from two long NMOS diodes fed from a mirror of ibias. The drains then sit at the same voltage in
-both fires whatever fire 1 left on the outputs. Stages 2 to 4 park their shared sources a PMOS
-threshold above vpark while their gates are reset. vpark, from a second small bias block, sits a
-PMOS and three NMOS Vgs below vdd, so the gates reset higher at ff and at high supply, where the
-stage before drops its outputs furthest; at tt and ss, where that stack runs out of headroom, it
-rests at about 0.11 V, on the foot of the sink's reference devices. Stage 2 ends its diode reset above 5 UT of Vgs at every
+StrongARM latch resolves the amplified difference into a pseudo-static flip-flop. Each stage stores
+its own threshold on its input capacitors every conversion. Stage 1 then fires twice into outputs
+that are precharged once: first through crossed drain switches before the pixel transfer, then
+through straight ones after it, so its outputs keep the difference of the two fires and whatever
+stage 1 adds by itself (the rest of its stored threshold, its memory of the last conversion, the
+kT/C of its gate reset) cancels. Both fires must convert that stored difference alike, so each
+stage-1 transfer device has an NMOS cascode, whose gate (vcas) comes from two long NMOS diodes fed
+from a mirror of ibias. The drains then sit at the same voltage in both fires whatever fire 1 left
+on the outputs. Stages 2 to 4 park their shared sources a PMOS threshold above vpark while their
+gates are reset. vpark, from a second small bias block, sits a PMOS and three NMOS Vgs below vdd,
+so the gates reset higher at ff and at high supply, where the stage before drops its outputs
+furthest; at tt and ss, where that stack runs out of headroom, it rests at about 0.11 V, on the
+foot of the sink's reference devices. Stage 2 ends its diode reset above 5 UT of Vgs at every
 corner, out of triode. In a scratch run it stored 92.6 % (ff) and 94.5 % (tt) of a threshold
 difference planted on it. A cascoded NMOS sink biases the pixel source follower. The gates of its
 current-setting devices are held on 0.4 pF from the stage-1 diode opening until that diode closes
-again, in every conversion including the first after a release, so the noise of its reference
-side drops out of the two fires. Its upper devices stay on the mirror gate, so the held current
-barely moves with col, and resistors under both sides of the mirror degenerate it, which lowers
-its noise. A SystemVerilog sequencer makes the phases from the row clock.
+again, in every conversion including the first after a release, so the noise of its reference side
+drops out of the two fires. Its upper devices stay on the mirror gate, so the held current barely
+moves with col, and resistors under both sides of the mirror degenerate it, which lowers its noise.
+A SystemVerilog sequencer makes the phases from the row clock.
 
 A long power-down or reset lets the stage-1 gates leak to vss while the columns rise with their
 sinks off, and a diode reset can only settle the gates from above. After a release of pd or rst_n
@@ -138,13 +138,17 @@ pixel's follower is not part of the channel and is printed apart by the same ben
 | bench pixel follower | 106.0 | 102.3 | 127.3 |
 | total at the input | 133.1 | 139.6 | 155.8 |
 
-Stage 2 fires in moderate inversion, where the bench's partition term reads low. With the
-stage-2 partition term scaled by hand by the factor of the design review (1.31, finding 47), the
-row would read 83.7, 99.7 and 93.8 uVrms at tt, ss and ff, just within the row at ss. The narrow
-stage-1 cascodes that match the two fires cost about 4 % of stage-1 gain at ss and 10 % at ff.
-At the crossing of ff with 1.08 V and 85 C, outside CI, the channel's noise is 118.1 uVrms,
-over the row, and at ss with 85 C the noise bench gives no figure, because stage 1 gains only 1.5
-there and the bench stops at its own check. Both are listed in signoff/pending (doc/runtime.rst, corner
+The bench pixel's follower reads about 5 % more than with the sink before this one (100.4, 96.8
+and 120.8 uVrms in the CI run of commit 24118a2). We take the cause to be that the held gates of
+that sink followed col and so loaded it (doc/failures.rst); it was not checked apart.
+
+Stage 2 fires in moderate inversion, where the bench's partition term reads low. With the stage-2
+partition term scaled by hand by the factor of the design review (1.31, finding 47), the row would
+read 83.7, 99.7 and 93.8 uVrms at tt, ss and ff, just within the row at ss. The narrow stage-1
+cascodes that match the two fires cost about 4 % of stage-1 gain at ss and 10 % at ff. At the
+crossing of ff with 1.08 V and 85 C, outside CI, the channel's noise is 118.1 uVrms, over the row,
+and at ss with 85 C the noise bench gives no figure, because stage 1 gains only 1.5 there and the
+bench stops at its own check. Both are listed in signoff/pending (doc/runtime.rst, corner
 crossings). At ss the noise bench's operating point converges only through ngspice's transient
 fallback, which signoff notes in CI.
 
