@@ -95,8 +95,8 @@ end
 * whether the sink's output gates stay held through both samples of conversion 0, and of
 * conversions 6 and 7, the later ones.
 let track_conversion0 = -1
-let track_steady = -1
 let track_a = -1
+let track_b = -1
 let t_from = t_0 + 9*tclk
 let t_to = t_0 + 18*tclk
 meas tran track_conversion0 max v(xdut.dio1_p) from=$&t_from to=$&t_to
@@ -105,11 +105,11 @@ foreach conv a b
   let t_to = t_$conv + 18*tclk
   meas tran track_$conv max v(xdut.dio1_p) from=$&t_from to=$&t_to
 end
-let track_steady = max(track_a, track_b)
-if track_conversion0 < 0 or track_steady < 0
+if track_conversion0 < 0 or track_a < 0 or track_b < 0
   echo "Error: the sink's hold line was not read"
   set failed = 1
 end
+let track_steady = max(track_a, track_b)
 let hold_conversion0 = vdd*(track_conversion0 gt vdd/2)
 let hold_steady = vdd*(track_steady gt vdd/2)
 let hold_b_conversion0 = vdd - hold_conversion0

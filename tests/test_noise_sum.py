@@ -93,8 +93,8 @@ def test_column_and_pixel_split(tmp_path):
     assert got["total_uvrms"] == pytest.approx(math.hypot(got["noise_uvrms"], got["pixel_uvrms"]), rel=1e-4)
 
 
-# Conversion 0 with the sink's gates following has more column noise than the later conversions,
-# and the row takes the larger own noise, whichever case has it.
+# Where one case has more column noise than the other (conversion 0 had, while the sink's gates
+# followed its mirror gate there), the row takes the larger own noise, whichever case has it.
 @pytest.mark.parametrize("first_s0, steady_s0", [(8e-15, 2e-15), (2e-15, 8e-15)])
 def test_row_takes_the_noisier_case(tmp_path, first_s0, steady_s0):
     dt = PARTS["dt"]
