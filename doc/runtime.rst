@@ -51,6 +51,11 @@ folder's files:
 The run is within both budgets on this machine. A host 1.75 times slower would need about 137
 CPU-minutes.
 
+A second run the same way, of commit e83c3ad (the same circuits, with the noise deck checking each
+hold-line reading on its own), took 19 minutes 30 seconds and 114.2 CPU-minutes, exit 0, with the
+same last lines; the machine ran slower than in the run above (pytest 170 s against 155 s). It is
+within both budgets here; a host 1.75 times slower would need about 200 CPU-minutes.
+
 The CI run before, of commit e8e77db (the wake-up boost on both columns, the sink tracking until
 valid, the wake-up bench with its six starts), the same way, took 15 minutes 46 seconds and 91.7
 CPU-minutes, exit 0, with the same last lines; its channel bench took 865, 799 and 831 s, its
